@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# Makefile  --  build, conversion and tests of kimpad
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/kimpad.toml
+PHASE   ?= 73.125
+
+.PHONY: all setup logic conversion signoff test clean
+
+all: logic
+
+# ---------------------------------------------------------------- set-up
+setup:
+	bash tools/setup.sh
+
+# ---------------------------------------------------------------- logic
+VERILATOR        ?= verilator
+NGSPICE          ?= ngspice
+LOGIC_SOURCES    := $(sort $(wildcard logic/*.sv))
+LOGIC_TB_SOURCES := tests/logic/kimpad_logic_tb.sv tests/logic/kimpad_logic_tb.cpp
+
+.PHONY: test-logic
+
+logic: build/logic/kimpad_logic.so
+
+# vlnggen names its library after a *.v argument and writes ".so" when every
+# source is .sv, so it runs in an empty directory and the result is renamed.
+build/logic/kimpad_logic.so: $(LOGIC_SOURCES)
+	rm -rf build/logic/vlnggen
+	mkdir -p build/logic/vlnggen
+	cd build/logic/vlnggen && $(NGSPICE) vlnggen -- -j 2 --top-module kimpad_logic \
+	  $(abspath $(LOGIC_SOURCES)) < /dev/null > vlnggen.log 2>&1
+	test -f build/logic/vlnggen/.so || { tail -20 build/logic/vlnggen/vlnggen.log; exit 1; }
+	mv build/logic/vlnggen/.so $@
+
+build/logic/kimpad_logic_tb: $(LOGIC_SOURCES) $(LOGIC_TB_SOURCES)
+	mkdir -p build/logic
+	$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module kimpad_logic_tb \
+	  --Mdir build/logic/tb -o ../kimpad_logic_tb -MAKEFLAGS OPT_FAST=-O2 \
+	  $(LOGIC_SOURCES) $(LOGIC_TB_SOURCES)
+
+test-logic: build/logic/kimpad_logic_tb build/logic/kimpad_logic.so
+	build/logic/kimpad_logic_tb
+	$(NGSPICE) -b tests/logic/kimpad_logic_cosim.cir
+
+# ---------------------------------------------------------------- runs
+conversion: setup all
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at phase_deg=$(PHASE)
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+	@echo "Pending items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

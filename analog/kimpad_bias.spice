@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* kimpad_bias.spice  --  weak-inversion constant-gm bias with start-up
+* ------------------------------------------------------------------------------
+
+.subckt kimpad_bias vdd vss ib_gm ib_cco ib_buf
+
+* ------------------------------------------------------------------ core
+* The PMOS pair runs in weak inversion, so the core current is close to
+* Vt*ln(8)/R and rises with temperature. Fingers stay at 5u because the lv
+* PMOS model loses its width scaling above about 10u per finger.
+xp1  pgate pgate vdd  vdd sg13_lv_pmos w=40u  l=1u ng=8  as=13.6p  ad=13.6p  ps=80.68u  pd=80.68u   $ unit, weak inversion at 1.25u
+xp2  ngate pgate psrc vdd sg13_lv_pmos w=320u l=1u ng=64 as=108.8p ad=108.8p ps=640.68u pd=640.68u  $ eight units, K = 8
+xr1  vdd psrc vss rppd w=1u l=196u                                                                  $ sets 1.25u at tt, 27 C
+xn1  pgate ngate vss  vss sg13_lv_nmos w=2u   l=8u       as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    $ long, moderate inversion, low Early error
+xn2  ngate ngate vss  vss sg13_lv_nmos w=2u   l=8u       as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    $ mirror reference
+
+* ------------------------------------------------------------------ outputs
+xn3  pmir  ngate vss  vss sg13_lv_nmos w=2u   l=8u       as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    $ feeds the PMOS output mirror
+xp3  pmir  pmir  vdd  vdd sg13_lv_pmos w=1u   l=2u       as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    $ moderate inversion for matching
+xp4  ib_gm  pmir vdd  vdd sg13_lv_pmos w=8u   l=2u ng=8  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u   $ x8, holds 0.28 V drop at 1.08 V
+xp5  ib_buf pmir vdd  vdd sg13_lv_pmos w=8u   l=2u ng=8  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u   $ x8
+xn4  ib_cco ngate vss vss sg13_lv_nmos w=16u  l=8u ng=8  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u   $ x8, long for output resistance
+
+* ------------------------------------------------------------------ start-up
+* sense is held high by a 40u-long PMOS while ngate is low, which turns xn6
+* on and pulls pgate down. Once the core runs, xn5 outvotes the pull-up by
+* about ten to one and xn6 is off. Only the pull-up current stays.
+xp6  sense vss   vdd  vdd sg13_lv_pmos w=0.15u l=40u     as=0.051p ad=0.051p ps=0.98u   pd=0.98u    $ weak pull-up, below 0.1u
+xn5  sense ngate vss  vss sg13_lv_nmos w=2u   l=8u       as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    $ copy of xn2, sinks up to 1.25u
+xn6  pgate sense vss  vss sg13_lv_nmos w=0.5u l=2u       as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u    $ injector, long to keep leakage low
+
+* ------------------------------------------------------------------ wire load
+* estimated wire loads of the undrawn nets
+c1   pgate vss 5f
+c2   ngate vss 5f
+c3   pmir  vss 5f
+c4   sense vss 2f
+
+.ends kimpad_bias

@@ -1,0 +1,122 @@
+* ------------------------------------------------------------------------------
+* conversion.sp  --  16-window conversion, transistors and logic
+* ------------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- settings
+.param phase_deg = 73.125
+.param f_if      = 1.17meg
+.param t_ref     = {1/(32*f_if)}
+.param t_edge    = 100p
+.param td_ref    = 0.5u
+.param t_frame   = {td_ref + t_edge/2 + FRAME_EDGE*t_ref}
+.param v_if      = 2.5m
+.param v_cm      = 0.6
+.param en_if     = 15n
+.param dt_noise  = 1n
+.param t_rst     = {td_ref + 60.5*t_ref}
+.param t_start   = {td_ref + 70.5*t_ref}
+.param t_stop    = 18.3u
+.param FRAME_EDGE = 62
+
+* IF phase: inp - inn = 2*v_if*cos(2*pi*f_if*(t - t_frame) - phase)
+.param if_deg = {90 - phase_deg - 360*f_if*t_frame}
+
+* ---------------------------------------------------------------- supply
+vsupply vdd_source 0 pwl(0 0 0.5u {vdd})
+rsupply vdd_source vdd 0.5
+
+* ---------------------------------------------------------------- analog blocks
+xbias vdd 0 ib_gm ib_cco ib_buf kimpad_bias
+xcore vdd 0 inp inn cco ib_gm ib_cco kimpad_core
+xbuffer vdd 0 cco clk_cco ib_buf kimpad_buffer
+
+* 25 clock pins of 2.8 fF and the clock wire
+cclock clk_cco 0 90f
+
+* ---------------------------------------------------------------- IF source
+* Seeded noise at the input, density from the gm_noise bench at tt
+vifp ifp_source 0 sin({v_cm} {v_if} {f_if} 0 0 {if_deg})
+vifn ifn_source 0 sin({v_cm} {v_if} {f_if} 0 0 {if_deg + 180})
+vnoise ifp_noisy ifp_source dc 0 trrandom(2 {dt_noise} 0 {en_if/sqrt(2*dt_noise)})
+rifp ifp_noisy inp 500
+rifn ifn_source inn 500
+
+* ---------------------------------------------------------------- reference and control
+vref ref_source 0 pulse(0 {vdd} {td_ref} {t_edge} {t_edge} {t_ref/2 - t_edge} {t_ref})
+rref ref_source clk_ref 200
+cref clk_ref 0 5f
+vrst rst_source 0 pwl(0 0 {t_rst} 0 {t_rst + t_edge} {vdd})
+rrst rst_source rst_n 200
+crst rst_n 0 5f
+vstart start_source 0 pwl(0 0 {t_start} 0 {t_start + t_edge} {vdd} {t_start + 2*t_ref} {vdd} {t_start + 2*t_ref + t_edge} 0)
+rstart start_source start 200
+cstart start 0 5f
+
+* ---------------------------------------------------------------- logic
+.model bridge_in adc_bridge(in_low = {0.3*vdd} in_high = {0.7*vdd} rise_delay = 10p fall_delay = 10p)
+.model bridge_out dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 10p t_fall = 10p)
+.model logic d_cosim simulation = "$ROOT/build/logic/kimpad_logic.so"
+
+abridge_in [clk_cco clk_ref rst_n start] [d_clk_cco d_clk_ref d_rst_n d_start] bridge_in
+alogic [d_clk_cco d_clk_ref d_rst_n d_start]
++ [d_ph16 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
++  d_code2 d_code1 d_code0 d_done d_over
++  d_fn9 d_fn8 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0] logic
+abridge_out
++ [d_ph16 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
++  d_code2 d_code1 d_code0 d_done d_over
++  d_fn9 d_fn8 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0]
++ [ph16 ph15 ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++  code2 code1 code0 done over
++  fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0] bridge_out
+
+* ---------------------------------------------------------------- run
+.tran 50p {t_stop}
+.save v(done) v(over) v(code2) v(code1) v(code0) v(cco) v(clk_cco)
++ v(ph16) v(ph15) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8)
++ v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
++ v(fn9) v(fn8) v(fn7) v(fn6) v(fn5) v(fn4) v(fn3) v(fn2) v(fn1) v(fn0)
+
+.meas tran wanted_deg param = 'phase_deg'
+.meas tran f_if_hz param = 'f_if'
+
+.control
+set num_threads = 1
+run
+
+* ---------------------------------------------------------------- decoded word
+meas tran t_done when v(done) = 0.5 rise = 1
+if t_done < 1n
+  echo "error: done never rose"
+  quit 1
+end
+let t_read = t_done + 20n
+let phase_word = 0
+let weight = 1
+foreach bit ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
+  meas tran level find v($bit) at = $&t_read
+  let phase_word = phase_word + weight * (level > 0.5)
+  let weight = 2 * weight
+end
+let fnom_word = 0
+let weight = 1
+foreach bit fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9
+  meas tran level find v($bit) at = $&t_read
+  let fnom_word = fnom_word + weight * (level > 0.5)
+  let weight = 2 * weight
+end
+meas tran over_level find v(over) at = $&t_read
+
+let decoded = phase_word * 360 / 131072
+let wanted = wanted_deg
+let error = decoded - wanted
+let error = error - 360 * floor((error + 180) / 360)
+let error = abs(error)
+let fnom = fnom_word * f_if_hz / 2 / 1e6
+echo "decoded_deg = $&decoded"
+echo "phase_error_deg = $&error"
+echo "fnom_mhz = $&fnom"
+echo "overrange = $&over_level"
+echo "done_us = $&t_done"
+.endc
+.end
