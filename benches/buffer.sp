@@ -1,4 +1,7 @@
-* kimpad buffer, 400 MHz ring tap into the clock root
+kimpad buffer, 400 MHz ring tap into the clock root
+* ------------------------------------------------------------------------------
+* buffer.sp  --  edges, duty cycle, delay and current of the buffer
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------ stimulus
 * A ring tap modelled as a 10 to 90 percent swing with 400 ps edges behind
@@ -18,7 +21,7 @@ xbuf  vdd 0 in clk ib kimpad_buffer
 xbias vddb 0 ib_gm ib_cco ib kimpad_bias
 cclk  clk  0 {cload}
 
-* ------------------------------------------------------------------ tran 2p $&tstop
+* ------------------------------------------------------------------ run
 .csparam tstop  = {12*period}
 .csparam vlow   = {0.1*vdd}
 .csparam vmid   = {0.5*vdd}
@@ -36,7 +39,7 @@ tran 2p $&tstop
 meas tran tr8   when v(clk)=$&vmid rise=8
 meas tran tr9   when v(clk)=$&vmid rise=9
 meas tran tf8   when v(clk)=$&vmid fall=1 from=$&tr8
-meas tran tin8  when v(in)=$&vmid  fall=1 to=$&tr8 cross=last
+meas tran tin8  when v(in)=$&vmid  cross=last to=$&tr8
 meas tran tinf  when v(in)=$&vmid  rise=1 from=$&tin8
 meas tran trise trig v(clk) val=$&vlow  rise=8 targ v(clk) val=$&vhigh rise=8
 meas tran tfall trig v(clk) val=$&vhigh fall=8 targ v(clk) val=$&vlow  fall=8

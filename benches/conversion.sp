@@ -26,6 +26,7 @@ vsupply vdd_source 0 pwl(0 0 0.5u {vdd})
 rsupply vdd_source vdd 0.5
 
 * ---------------------------------------------------------------- analog blocks
+.include analog/kimpad_core.spice
 xbias vdd 0 ib_gm ib_cco ib_buf kimpad_bias
 xcore vdd 0 inp inn cco ib_gm ib_cco kimpad_core
 xbuffer vdd 0 cco clk_cco ib_buf kimpad_buffer

@@ -3,7 +3,7 @@ kimpad startup, bias and core from a supply ramp
 * startup.sp  --  bias start-up and CCO frequency after a supply ramp
 * ------------------------------------------------------------------------------
 
-.include ../analog/kimpad_core.spice
+.include analog/kimpad_core.spice
 
 .param ramp_us = 0.1
 .param settle  = 5u

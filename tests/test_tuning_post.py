@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------------------
+# test_tuning_post.py  --  tests of the tuning measurement script
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "tuning_post.py")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import tuning_post  # noqa: E402
+
+IF_HZ = 1.17e6
+F_NOM = 400e6
+DEVIATION = 150e6
+THIRD = 1.5e6
+LAG = 0.5e-9
+TONE = 5e-3
+VDD = 1.2
+
+
+def synthetic(deviation=DEVIATION, third=THIRD, lag=LAG, tone=TONE, periods=3.01, step=5e-12):
+    """CCO square wave whose frequency follows the tone after a known lag."""
+    time = np.arange(0, periods / IF_HZ, step)
+    omega = 2 * math.pi * IF_HZ
+    late = time - lag
+    frequency = F_NOM + deviation * np.sin(omega * late) + third * np.sin(3 * omega * late)
+    phase = 2 * math.pi * np.cumsum(frequency) * step
+    out = np.where(np.sin(phase) > 0, VDD, 0.0)
+    source = tone * np.sin(omega * time)
+    return time, out, source
+
+
+def write(folder, time, out, source):
+    path = os.path.join(folder, "tuning_wave.txt")
+    np.savetxt(path, np.column_stack([time, out, time, source]), fmt="%.9e")
+    return path
+
+
+def run_script(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+# ---------------------------------------------------------------- known answers
+
+def test_known_tone():
+    figures = tuning_post.measure(*synthetic())
+    assert figures["kvco_mhz_per_mv"] == pytest.approx(30.0, rel=0.01)
+    assert figures["fnom_mhz"] == pytest.approx(400.0, rel=0.005)
+    assert figures["delay_ns"] == pytest.approx(0.5, abs=0.05)
+    assert figures["hd3_db"] == pytest.approx(20 * math.log10(THIRD / DEVIATION), abs=1.0)
+    assert figures["fmax_mhz"] == pytest.approx(548.5, rel=0.01)
+    assert figures["fmin_mhz"] == pytest.approx(251.5, rel=0.01)
+
+
+def test_inverted_tone_gives_negative_gain():
+    figures = tuning_post.measure(*synthetic(tone=-TONE))
+    assert figures["kvco_mhz_per_mv"] == pytest.approx(-30.0, rel=0.01)
+
+
+def test_lead_gives_negative_delay():
+    figures = tuning_post.measure(*synthetic(lag=-0.8e-9))
+    assert figures["delay_ns"] == pytest.approx(-0.8, abs=0.05)
+
+
+def test_script_prints_figures(tmp_path):
+    write(tmp_path, *synthetic())
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["kvco_mhz_per_mv"]) == pytest.approx(30.0, rel=0.01)
+    assert float(lines["fnom_mhz"]) == pytest.approx(400.0, rel=0.005)
+
+
+# ---------------------------------------------------------------- bad input
+
+def test_missing_file_fails(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "kvco" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "tuning_wave.txt").write_text("time v(cco_out)\n1e-9 nan x\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "kvco" not in result.stdout
+
+
+def test_missing_column_fails(tmp_path):
+    time, out, _ = synthetic()
+    np.savetxt(tmp_path / "tuning_wave.txt", np.column_stack([time, out]))
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_stalled_ring_fails():
+    time, out, source = synthetic()
+    with pytest.raises(tuning_post.MeasurementError):
+        tuning_post.measure(time, np.full_like(out, 0.6), source)
+
+
+def test_too_few_periods_fails():
+    with pytest.raises(tuning_post.MeasurementError):
+        tuning_post.measure(*synthetic(periods=2.5))
