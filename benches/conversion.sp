@@ -7,22 +7,23 @@
 .param f_if      = 1.17meg
 .param t_ref     = {1/(32*f_if)}
 .param t_edge    = 100p
-.param td_ref    = 0.5u
-.param t_frame   = {td_ref + t_edge/2 + FRAME_EDGE*t_ref}
+.param td_ref    = 0.1u
+* Tick 0 starts on the second rising clk_ref edge after rst_n rises.
+.param frame_edge = 47
+.param t_frame   = {td_ref + t_edge/2 + frame_edge*t_ref}
 .param v_if      = 2.5m
 .param v_cm      = 0.6
-.param en_if     = 15n
+.param en_if     = 20n
 .param dt_noise  = 1n
-.param t_rst     = {td_ref + 60.5*t_ref}
-.param t_start   = {td_ref + 70.5*t_ref}
-.param t_stop    = 18.3u
-.param FRAME_EDGE = 62
+.param t_rst     = {td_ref + 45.5*t_ref}
+.param t_start   = {td_ref + 47.5*t_ref}
+.param t_stop    = 17.4u
 
 * IF phase: inp - inn = 2*v_if*cos(2*pi*f_if*(t - t_frame) - phase)
 .param if_deg = {90 - phase_deg - 360*f_if*t_frame}
 
 * ---------------------------------------------------------------- supply
-vsupply vdd_source 0 pwl(0 0 0.5u {vdd})
+vsupply vdd_source 0 pwl(0 0 0.2u {vdd})
 rsupply vdd_source vdd 0.5
 
 * ---------------------------------------------------------------- analog blocks
@@ -78,8 +79,8 @@ abridge_out
 + v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(fn9) v(fn8) v(fn7) v(fn6) v(fn5) v(fn4) v(fn3) v(fn2) v(fn1) v(fn0)
 
-.meas tran wanted_deg param = 'phase_deg'
-.meas tran f_if_hz param = 'f_if'
+.csparam wanted_deg = {phase_deg}
+.csparam f_if_hz = {f_if}
 
 .control
 set num_threads = 1
@@ -96,14 +97,14 @@ let phase_word = 0
 let weight = 1
 foreach bit ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
   meas tran level find v($bit) at = $&t_read
-  let phase_word = phase_word + weight * (level > 0.5)
+  let phase_word = phase_word + weight * (level gt 0.5)
   let weight = 2 * weight
 end
 let fnom_word = 0
 let weight = 1
 foreach bit fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9
   meas tran level find v($bit) at = $&t_read
-  let fnom_word = fnom_word + weight * (level > 0.5)
+  let fnom_word = fnom_word + weight * (level gt 0.5)
   let weight = 2 * weight
 end
 meas tran over_level find v(over) at = $&t_read

@@ -11,22 +11,20 @@ kimpad gm_noise, input-referred noise of the core at 1.17 MHz
 vdd    vdd    0 {vdd}
 vbias  vddb   0 {vdd}
 
-* ---------------------------------------------------------------- bias stand-in
-* Same stand-in as the tuning bench, the ideal reference only feeds xbn0.
-bref   vddb   nref   i = 10u*(temper+273.15)/300.15
-xbn0   nref   nref   0    0    sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xbn1   ib_cco nref   0    0    sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xbn2   pref   nref   0    0    sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xbp0   pref   pref   vddb vddb sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbp1   ib_gm  pref   vddb vddb sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* ---------------------------------------------------------------- bias
+xbias  vddb 0 ib_gm ib_cco ib_buf kimpad_bias
+xnbuf  ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wire-load estimates
+cwg    ib_gm  0 5f
+cwc    ib_cco 0 5f
+cwb    ib_buf 0 5f
 
 * ---------------------------------------------------------------- IF source
-* vsig is the differential input. The 500 ohm source resistors belong to the
-* fixture and are kept silent.
-vcm    cm     0    {vcm}
-vsig   sig    0    dc 0 ac 1
-esp    srcp   cm   sig 0  0.5
-esn    srcn   cm   sig 0 -0.5
+* The whole AC input is applied on the inp side, while inn sits at the common
+* mode through its own 500 ohm. Both source resistors belong to the fixture
+* and are kept silent.
+vsp    srcp   0    dc {vcm} ac 1
+vsn    srcn   0    dc {vcm}
 rsp    srcp   inp  500 noisy=0
 rsn    srcn   inn  500 noisy=0
 
@@ -38,7 +36,7 @@ cl     cco_out 0 2f
 * ---------------------------------------------------------------- run
 .control
 set num_threads=1
-noise v(xcore.ictrl) vsig lin 1 1.17meg 1.17meg
+noise v(xcore.ictrl) vsp lin 1 1.17meg 1.17meg
 setplot noise1
 let vn_nv_rthz = inoise_spectrum*1e9
 echo "vn_nv_rthz = $&vn_nv_rthz"

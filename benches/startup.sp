@@ -6,7 +6,7 @@ kimpad startup, bias and core from a supply ramp
 .include analog/kimpad_core.spice
 
 .param ramp_us = 0.1
-.param settle  = 5u
+.param settle  = 3u
 .param vcm     = 0.6
 
 * ---------------------------------------------------------------- supply
