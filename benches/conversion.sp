@@ -115,10 +115,12 @@ let error = decoded - wanted
 let error = error - 360 * floor((error + 180) / 360)
 let error = abs(error)
 let fnom = fnom_word * f_if_hz / 2 / 1e6
+echo "input_deg = $&wanted"
 echo "decoded_deg = $&decoded"
 echo "phase_error_deg = $&error"
 echo "fnom_mhz = $&fnom"
 echo "overrange = $&over_level"
-echo "done_us = $&t_done"
+let done_us = t_done * 1e6
+echo "done_us = $&done_us"
 .endc
 .end

@@ -52,3 +52,153 @@ pragma (BADVLTPRAGMA). The comment was rephrased.
 
 Icarus has no unpacked-array parameters, so the arctangent table of the CORDIC
 is written as a function.
+
+2 gm-stage and CCO
+==================
+
+2.1 Ring held at its balanced point
+-----------------------------------
+
+At ss_cold the ring sat at its symmetric operating point for about 36 ns before
+it oscillated. The tuning bench starts the ring from ``.ic v(cco_out)=0``, and
+the conversion bench reaches the ring through the supply ramp.
+
+2.2 Crowbar current of dummy tap loads
+--------------------------------------
+
+Dummy inverters on the four inner taps, meant to balance the ring, drew about
+10 uA each through the slow starved edges. They were first turned into MOS
+capacitor loads and then removed, because an unequal tap load only moves the
+duty cycle of one tap, which edge counting does not see.
+
+2.3 Pair out of saturation
+--------------------------
+
+With an NMOS diode at ictrl, the output node sat near 0.45 V, below the source
+of the input pair at ff_hot with 0.65 V common mode. The CCO input became a PMOS
+diode and the gm-stage sinks its signal current from it.
+
+2.4 Signal current lost in the output conductance
+-------------------------------------------------
+
+The output conductance of the folded stage (about 0.055 mS) was comparable to
+that of the CCO input diode (about 0.09 mS), so about 40% of the signal current
+was lost and K_VCO came out near half its aim. A wider pair with lower
+degeneration recovered part of it. K_VCO remains near 25 MHz/mV at tt against an
+aim of 30, which is inside the specification's limit of 16.
+
+2.5 Offset of the fold over corners
+-----------------------------------
+
+A PMOS load at L = 0.5 um against a CCO diode at L = 0.13 um gave a standing
+offset of -1.2 to +2.5 uA over the corners, so F_NOM ran from 125 to 660 MHz.
+The load now runs at the current density and length of the CCO diode, so the
+two drains track.
+
+2.6 F_NOM collapse at ss_cold
+-----------------------------
+
+A CCO diode at L = 0.3 um mirrored into starving devices at L = 0.13 um gave
+0.36 times the typical F_NOM at ss_cold. The diode and the starving devices now
+have the same length.
+
+2.7 Tail margin at ss_cold
+--------------------------
+
+The tails had -12 mV of saturation margin at ss_cold with 0.55 V common mode.
+They were widened to run near weak inversion.
+
+2.8 AC analysis of a ring
+-------------------------
+
+An AC analysis at the ring's balanced operating point puts the starving devices
+in triode and gives wrong delays. The delay is taken from the tuning transient
+only.
+
+2.9 Control-path delay of 1.3 ns
+--------------------------------
+
+The first cut delayed the frequency by 1.3 ns after the input, which is 0.55 deg
+of decoded phase. The causes were the gate area of long control mirrors on ictrl
+and vbn, the drain of the wide input pair on ictrl, and the pair's gate
+capacitance against the 500 ohm source. The control mirrors moved to L = 0.13 um,
+the pair became smaller and shorter, and the NMOS bias copy runs at twice the
+diode current. The delay is now about 0.5 ns at tt.
+
+2.10 Delay against tuning gain
+------------------------------
+
+More standing current at the CCO diode shortens the control pole, but every
+microampere needs more gm-stage current, whose drain capacitance and output
+conductance divide the signal current with the diode. Raising the diode current
+1.5 times barely moved the delay. A PMOS cascode on the fold, or a fully mirrored
+output, are the options left open.
+
+2.11 F_NOM spread from mismatch
+-------------------------------
+
+Ten mismatch samples at tt spread F_NOM with a sigma of about 63 MHz (319 to 502
+MHz), against about 9% planned. The pair offset and the mismatch of the fold
+mirror, which carries 20 times the diode current, both land on the 6 uA standing
+current of the CCO diode. K_VCO spread little (sigma 0.8 MHz/mV). This is open.
+
+3 Bias and buffer
+=================
+
+3.1 Width scaling of wide fingers
+---------------------------------
+
+A PMOS drawn as one 100 um finger gave 2.7 nA where ten 10 um fingers gave
+1.24 uA at the same bias. Every matched device uses fingers of 5 um or less with
+equal finger width.
+
+3.2 NMOS weak-inversion core without headroom
+---------------------------------------------
+
+The low threshold of the lv NMOS left a weak-inversion NMOS diode at a Vgs of
+0.13 V (0.03 V at ff_hot), with no saturation margin for its mirror. The
+weak-inversion pair of the beta multiplier is PMOS (Vsg 0.26 to 0.36 V) and the
+NMOS mirror runs in moderate inversion at L = 8 um.
+
+3.3 Output conductance of weak-inversion NMOS
+---------------------------------------------
+
+Weak-inversion lv NMOS at L = 1 to 4 um changed current by 25 to 50% between
+Vds of 0.13 and 0.6 V. The output mirrors run in moderate inversion with long
+devices; ib_cco still moves about 5% over 0.3 to 0.8 V.
+
+3.4 Effective ratio of the beta multiplier
+------------------------------------------
+
+The measured I·R equals Vt·ln(10.4) instead of Vt·ln(8), mostly from the Vds
+difference of the two NMOS mirror devices. It holds within 1.5% over corners and
+was taken into the value of R.
+
+3.5 Buffer edges at ss_cold
+---------------------------
+
+The first driver (8/4 um) rose in 134 ps at ss_cold. It was widened to 14/6 um
+for 97 ps, which costs current (about 84 uA at tt).
+
+3.6 Centre frequency at the edges of its range
+----------------------------------------------
+
+With a PTAT ib_cco (-32% at ss_cold, +35% at ff_hot) and the CCO's own loss of
+frequency per microampere when cold, F_NOM sat at 250.8 MHz at ss_cold and
+570.7 MHz at ff_hot, on the edges of 250 to 590 MHz.
+
+4 Benches
+=========
+
+4.1 Measures read in the control section
+----------------------------------------
+
+Results of netlist ``.meas`` lines cannot be read in a ``.control`` section that
+runs its own ``tran``. The decks take parameters into the control section with
+``.csparam`` and measure there.
+
+4.2 Output redirection in control expressions
+---------------------------------------------
+
+In an ngspice control section ``>`` redirects output, so a comparison written
+with it created stray files in the project root. Comparisons use ``gt``.
