@@ -202,3 +202,39 @@ runs its own ``tran``. The decks take parameters into the control section with
 
 In an ngspice control section ``>`` redirects output, so a comparison written
 with it created stray files in the project root. Comparisons use ``gt``.
+
+3.7 Voltage-over-resistor ib_cco
+--------------------------------
+
+ib_cco now comes from a weak-inversion NMOS voltage held across a second rppd by
+a small loop, so it rises at ss and cold and falls at ff and hot, against the
+CCO's own trend. The spread of F_NOM over the corners and crossings fell from
+0.48 to 1.60 of its tt value to 0.64 to 1.39 (startup bench, 0.1 us ramp). The
+rest of the spread sits in the CCO, whose frequency follows ib_cco only to the
+power 0.2 to 0.4, because the fold of the gm-stage sets much of the standing
+current at the CCO diode. F_NOM at ss_cold is 252 MHz, 2 MHz inside its range.
+
+3.8 Ringing of the ib_cco loop
+------------------------------
+
+Without compensation the ib_cco loop overshot by about 40% and rang at ss_cold,
+because the pole at the second resistor lies near the loop's unity-gain
+frequency. A 1.3 pF MIM capacitor across the weak-inversion device keeps the
+overshoot under 25% at ss_cold and under 2% at tt and ff_hot.
+
+3.9 False stall of a ring fed from ideal sources
+------------------------------------------------
+
+A scratch deck that fed the CCO from an ideal current and ramped the supply
+without any disturbance never oscillated at ff_hot, because the ring stayed at
+its symmetric DC point. A 1 ns current kick started it. The benches feed the CCO
+from the real bias through a supply ramp.
+
+3.10 Start-up fault not seen by the benches
+-------------------------------------------
+
+With the start-up pull-up disabled (its gate on vdd), the bias still reached its
+operating point on both ramps at tt, ss_cold and ff_hot in the startup bench,
+through leakage alone. The planted fault of that kind is therefore listed as a
+miss. A second planted fault, the input pair of the gm-stage left uncrossed, turns
+the tuning gain negative at every corner and is caught by the tuning_gain row.
