@@ -28,7 +28,27 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## 2 Results
 
-RESULTS
+The figures below come from `signoff sim signoff/kimpad.toml BENCH` runs of the schematic (every analog block as transistors, no layout yet) on the committed cells, with the bias, core and buffer as they stand in `analog/`. The conversion runs hold the logic in d_cosim. No figure here comes from the model or from an extracted layout.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Decoded phase error after 16 windows at 28.125 deg | at most 1.0 deg (tt) | 0.29 deg | | | conversion |
+| Decoded phase error after 16 windows at 50.625 deg | at most 1.0 deg (tt) | 0.21 deg | | | conversion |
+| Decoded phase error after 16 windows at 73.125 deg | at most 1.0 deg (tt), 1.5 deg | 0.54 deg | 0.16 deg | 0.11 deg | conversion |
+| Tuning gain at 5 mV | at least 16 MHz/mV | 24.8 | 19.1 | 31.0 | tuning |
+| Input-referred noise at 1.17 MHz | at most 30 nV/rtHz | 20.3 | 17.7 | 22.4 | gm_noise |
+| Bias settling after the supply ramp (worst of 0.1 and 10 us) | at most 5 us | 0.66 us | 0.61 us | 0.54 us | startup |
+| Centre frequency F_NOM | 250 to 590 MHz (project) | 420 MHz | 266 MHz | 576 MHz | tuning |
+| Highest and lowest frequency at 5 mV | 100 to 800 MHz (project) | 297 to 545 | 172 to 362 | 422 to 732 | tuning |
+| Third harmonic of the frequency at 5 mV | at most -43 dB (project) | -52.7 dB | -49.9 dB | -52.8 dB | tuning |
+| Delay from the IF input to the CCO frequency | | 0.51 ns | 0.59 ns | 0.45 ns | tuning |
+| Current of gm-stage and CCO | | 259 uA | 165 uA | 374 uA | tuning |
+| Bias current ib_gm at the end of the ramp | 5.5 to 16.5 uA (project) | 10.2 uA | 6.95 uA | 13.8 uA | startup |
+| Total power, logic included | at most 2.0 mW (tt) | not measured | | | power, pending |
+
+The model, the logic's bench around the model, its reset test, the OpenROAD flow and the drawn core are not built yet, and their rows stand in `signoff/pending` together with the power bench and every other open item. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN.
+
+The decoded phase is untrimmed. All five conversions decode late by 0.1 to 0.5 deg, about 0.2 deg of which is the 0.5 ns delay of the control path; the rest is counter rounding dithered by the seeded input noise (20 nV/rtHz, the gm_noise result at tt).
 
 ## 3 Use
 
