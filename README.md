@@ -41,6 +41,8 @@ The figures below come from `signoff sim signoff/kimpad.toml BENCH` runs of the 
 | Centre frequency F_NOM | 250 to 590 MHz (project) | 420 MHz | 266 MHz | 576 MHz | tuning |
 | Highest and lowest frequency at 5 mV | 100 to 800 MHz (project) | 297 to 545 | 172 to 362 | 422 to 732 | tuning |
 | Third harmonic of the frequency at 5 mV | at most -43 dB (project) | -52.7 dB | -49.9 dB | -52.8 dB | tuning |
+| Clock root rise and fall into 90 fF | at most 100 ps (project) | 70 and 67 ps | 97 and 96 ps | 55 and 56 ps | buffer |
+| Clock root duty cycle from a 400 MHz tap | 45 to 55% (project) | 50.5% | 51.2% | 50.8% | buffer |
 | Delay from the IF input to the CCO frequency | | 0.51 ns | 0.59 ns | 0.45 ns | tuning |
 | Current of gm-stage and CCO | | 259 uA | 165 uA | 374 uA | tuning |
 | Bias current ib_gm at the end of the ramp | 5.5 to 16.5 uA (project) | 10.2 uA | 6.95 uA | 13.8 uA | startup |
