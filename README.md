@@ -28,7 +28,7 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/kimpad.toml BENCH` runs of the schematic (every analog block as transistors, no layout yet) on the committed cells, with the bias, core and buffer as they stand in `analog/`. The conversion runs hold the logic in d_cosim. No figure here comes from the model or from an extracted layout.
+The figures below come from `signoff run signoff/kimpad.toml` in a clean clone (the CI run), on the schematic: every analog block as transistors, with estimated wire loads and no layout yet. The conversion runs hold the logic in d_cosim. No figure here comes from the model or from an extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -36,6 +36,7 @@ The figures below come from `signoff sim signoff/kimpad.toml BENCH` runs of the 
 | Decoded phase error after 16 windows at 50.625 deg | at most 1.0 deg (tt) | 0.21 deg | | | conversion |
 | Decoded phase error after 16 windows at 73.125 deg | at most 1.0 deg (tt), 1.5 deg | 0.54 deg | 0.16 deg | 0.11 deg | conversion |
 | Tuning gain at 5 mV | at least 16 MHz/mV | 24.8 | 19.1 | 31.0 | tuning |
+| Tuning gain over 10 mismatch samples at tt | at least 16 MHz/mV | 23.5 to 25.8 | | | tuning |
 | Input-referred noise at 1.17 MHz | at most 30 nV/rtHz | 20.3 | 17.7 | 22.4 | gm_noise |
 | Bias settling after the supply ramp (worst of 0.1 and 10 us) | at most 5 us | 0.66 us | 0.61 us | 0.54 us | startup |
 | Centre frequency F_NOM | 250 to 590 MHz (project) | 420 MHz | 266 MHz | 576 MHz | tuning |
@@ -63,4 +64,4 @@ make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`).
+`make test` is also what CI runs (`.ci/run`). A whole run took about 42 minutes on 8 cores, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side.
