@@ -65,7 +65,9 @@ signoff/pending.
        hours of CPU.
      - blocks CI time
      - Split power bench of two one-window runs.
-     - Power row; pending until the bench is built.
+     - Power row, pending until the bench is built. A hand synthesis of the
+       converter logic (Yosys synth and abc on the typical sg13g2 library)
+       gave 2634 cells, about three times the plan's estimate.
    * - R7
      - A noiseless transient rounds coherently, up to 1.7 deg for unlucky
        F_NOM.
@@ -125,4 +127,5 @@ Two further cases were found by reading the plan and the specification.
        frequency, held by project rows to the operating band and to 250 to
        590 MHz.
      - Project rows startup_current and startup_cco on both ramps at every
-       corner; the planted start-up fault.
+       corner. A planted fault that disables the start-up path is a listed
+       miss, because the bias still starts through leakage at every corner.

@@ -39,7 +39,8 @@ The figures below come from `signoff run signoff/kimpad.toml` in a clean clone (
 | Tuning gain over 10 mismatch samples at tt | at least 16 MHz/mV | 23.5 to 25.8 | | | tuning |
 | Input-referred noise at 1.17 MHz | at most 30 nV/rtHz | 20.3 | 17.7 | 22.4 | gm_noise |
 | Bias settling after the supply ramp (worst of 0.1 and 10 us) | at most 5 us | 0.66 us | 0.61 us | 0.54 us | startup |
-| Centre frequency F_NOM | 250 to 590 MHz (project) | 420 MHz | 266 MHz | 576 MHz | tuning |
+| CCO frequency at the end of the supply ramp, no tone | 250 to 590 MHz (project) | 393 MHz | 252 MHz | 545 MHz | startup |
+| Centre frequency F_NOM, mean under the 5 mV tone | | 420 MHz | 266 MHz | 576 MHz | tuning |
 | Highest and lowest frequency at 5 mV | 100 to 800 MHz (project) | 297 to 545 | 172 to 362 | 422 to 732 | tuning |
 | Third harmonic of the frequency at 5 mV | at most -43 dB (project) | -52.7 dB | -49.9 dB | -52.8 dB | tuning |
 | Clock root rise and fall into 90 fF | at most 100 ps (project) | 70 and 67 ps | 97 and 96 ps | 55 and 56 ps | buffer |
