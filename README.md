@@ -65,4 +65,4 @@ make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`). A whole run took about 42 minutes on 8 cores, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side.
+`make test` is also what CI runs (`.ci/run`). A whole run took 46 minutes on 8 cores, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side.
