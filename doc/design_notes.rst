@@ -3,7 +3,9 @@ kimpad design notes
 ===================
 
 Each note records a design failure met while the blocks were built, its cause
-and the fix that was taken. The runs named are schematic runs unless stated.
+and the fix that was taken. Every figure in these notes comes from a schematic
+run, either a design run of the block outside CI or the bench that the note
+names. None comes from the model or from an extracted layout.
 
 1 Logic
 =======
@@ -142,6 +144,14 @@ MHz), against about 9% planned. The pair offset and the mismatch of the fold
 mirror, which carries 20 times the diode current, both land on the 6 uA standing
 current of the CCO diode. K_VCO spread little (sigma 0.8 MHz/mV). This is open.
 
+1.7 Module name shared with the analog core
+-------------------------------------------
+
+The logic's named-port module was first called kimpad_core, the name of the
+analog gm-stage and CCO subcircuit. A synthesised netlist of the logic would
+then clash with the analog netlist in one deck. The module is now
+kimpad_converter.
+
 3 Bias and buffer
 =================
 
@@ -238,3 +248,14 @@ operating point on both ramps at tt, ss_cold and ff_hot in the startup bench,
 through leakage alone. The planted fault of that kind is therefore listed as a
 miss. A second planted fault, the input pair of the gm-stage left uncrossed, turns
 the tuning gain negative at every corner and is caught by the tuning_gain row.
+
+4.3 Run time of the conversion bench
+------------------------------------
+
+A 2 us slice of the conversion bench took 259 s of CPU at reltol 1e-4, so a
+whole 17.4 us conversion ran for about 30 to 40 minutes. A coarser step limit
+(100 ps) and removing the seeded noise source each saved under 5%; reltol 1e-3
+saved about 40%. Every simulation now runs at method=gear, reltol=1e-3. The
+tuning figures at tt moved by under 0.03% with this (HD3 by 0.6 dB). The
+conversion start was also brought forward, with a 0.2 us supply ramp and reset
+released at 1.3 us, so the run ends at 17.4 us.
