@@ -25,12 +25,19 @@ TONE = 5e-3
 VDD = 1.2
 
 
-def synthetic(deviation=DEVIATION, third=THIRD, lag=LAG, tone=TONE, periods=3.01, step=5e-12):
-    """CCO square wave whose frequency follows the tone after a known lag."""
+def synthetic(deviation=DEVIATION, third=THIRD, lag=LAG, tone=TONE, periods=3.01, step=5e-12,
+              f_nom=F_NOM, bump=None):
+    """CCO square wave whose frequency follows the tone after a known lag.
+
+    bump = (centre, extra, width) adds extra Hz for width seconds around centre.
+    """
     time = np.arange(0, periods / IF_HZ, step)
     omega = 2 * math.pi * IF_HZ
     late = time - lag
-    frequency = F_NOM + deviation * np.sin(omega * late) + third * np.sin(3 * omega * late)
+    frequency = f_nom + deviation * np.sin(omega * late) + third * np.sin(3 * omega * late)
+    if bump is not None:
+        centre, extra, width = bump
+        frequency = frequency + extra * (np.abs(time - centre) < width / 2)
     phase = 2 * math.pi * np.cumsum(frequency) * step
     out = np.where(np.sin(phase) > 0, VDD, 0.0)
     source = tone * np.sin(omega * time)
@@ -109,3 +116,66 @@ def test_stalled_ring_fails():
 def test_too_few_periods_fails():
     with pytest.raises(tuning_post.MeasurementError):
         tuning_post.measure(*synthetic(periods=2.5))
+
+
+# ---------------------------------------------------------------- worst values
+# The measurement window is the third IF period, 1.709 to 2.564 us.
+
+def bumped_extreme(centre, extra, width=20e-9):
+    omega = 2 * math.pi * IF_HZ
+    time = np.linspace(centre - width / 2, centre + width / 2, 201)
+    late = time - LAG
+    frequency = F_NOM + DEVIATION * np.sin(omega * late) + THIRD * np.sin(3 * omega * late) + extra
+    return (frequency.max() if extra > 0 else frequency.min()) / 1e6
+
+
+@pytest.mark.parametrize("centre", [1.85e-6, 2.45e-6])
+def test_fmax_anywhere_in_window(centre):
+    figures = tuning_post.measure(*synthetic(bump=(centre, 300e6, 20e-9)))
+    assert figures["fmax_mhz"] == pytest.approx(bumped_extreme(centre, 300e6), rel=0.02)
+    assert figures["fmin_mhz"] == pytest.approx(251.5, rel=0.01)
+
+
+@pytest.mark.parametrize("centre, extra", [(1.85e-6, -300e6), (2.45e-6, -100e6)])
+def test_fmin_anywhere_in_window(centre, extra):
+    figures = tuning_post.measure(*synthetic(bump=(centre, extra, 50e-9)))
+    assert figures["fmin_mhz"] == pytest.approx(bumped_extreme(centre, extra, 50e-9), rel=0.02)
+    assert figures["fmax_mhz"] == pytest.approx(548.5, rel=0.01)
+
+
+def test_bad_period_before_settling_is_ignored():
+    figures = tuning_post.measure(*synthetic(bump=(0.5e-6, 1000e6, 5e-9)))
+    assert figures["fmax_mhz"] == pytest.approx(548.5, rel=0.01)
+    assert figures["fmin_mhz"] == pytest.approx(251.5, rel=0.01)
+
+
+# ---------------------------------------------------------------- bad waveforms
+
+def test_non_finite_value_fails(tmp_path):
+    time, out, source = synthetic()
+    out[len(out) // 2] = np.inf
+    write(tmp_path, time, out, source)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "kvco" not in result.stdout
+
+
+def test_falling_time_axis_fails(tmp_path):
+    time, out, source = synthetic()
+    middle = len(time) // 2
+    time[middle], time[middle + 1] = time[middle + 1], time[middle]
+    write(tmp_path, time, out, source)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "kvco" not in result.stdout
+
+
+def test_zero_tone_fails():
+    time, out, source = synthetic()
+    with pytest.raises(tuning_post.MeasurementError):
+        tuning_post.measure(time, out, np.zeros_like(source))
+
+
+def test_slow_ring_fails():
+    with pytest.raises(tuning_post.MeasurementError):
+        tuning_post.measure(*synthetic(f_nom=60e6, deviation=20e6, third=0))
