@@ -6,14 +6,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kimpad.toml
 PHASE   ?= 73.125
+CONVERSION_MINUTES := 15
 
-.PHONY: all setup logic conversion signoff test clean
+.PHONY: all logic conversion signoff test clean
 
 all: logic
-
-# ---------------------------------------------------------------- set-up
-setup:
-	bash tools/setup.sh
 
 # ---------------------------------------------------------------- logic
 VERILATOR        ?= verilator
@@ -46,15 +43,16 @@ test-logic: build/logic/kimpad_logic_tb build/logic/kimpad_logic.so
 	$(NGSPICE) -b tests/logic/kimpad_logic_cosim.cir
 
 # ---------------------------------------------------------------- runs
-conversion: setup all
+conversion: all
+	@echo "conversion: one transistor run at tt, $(PHASE) deg, about $(CONVERSION_MINUTES) minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at phase_deg=$(PHASE)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Pending items (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"
 
-test: setup all
+test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -61,7 +61,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 On a fresh machine, the first command installs what is missing, builds the logic and runs one conversion at the typical corner. The second runs the project's own tests and the whole sign-off.
 
 ```
-make conversion PHASE=73.125
+bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
