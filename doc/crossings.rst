@@ -8,7 +8,7 @@ kimpad crossing runs
 The corners in CI pair slow devices with cold and low supply and fast devices
 with hot and high supply. The crossings below were run once outside CI with the
 startup deck (0.1 us ramp) on the schematic of the bias and the core as
-committed, with the models and temperature set by hand. The bias started at every
+committed, with the models and temperature set in the deck. The bias started at every
 crossing. The table gives ib_cco and the CCO frequency at the end of the run,
 and the frequency as a share of its tt value.
 

@@ -2,10 +2,11 @@
 kimpad design notes
 ===================
 
-Each note records a design failure met while the blocks were built, its cause
-and the fix that was taken. Every figure in these notes comes from a schematic
-run, either a design run of the block outside CI or the bench that the note
-names. None comes from the model or from an extracted layout.
+kimpad's blocks were built in passes, and each pass was judged by the benches of
+the sign-off configuration on the schematic. A failure met on the way is kept
+here with its cause and its fix. The figures come from schematic runs, either a
+design run of one block outside CI or the bench that the note names, unless a
+note says that it used the extracted core.
 
 1 Logic
 =======
@@ -54,6 +55,14 @@ pragma (BADVLTPRAGMA). The comment was rephrased.
 
 Icarus has no unpacked-array parameters, so the arctangent table of the CORDIC
 is written as a function.
+
+1.7 Module name shared with the analog core
+-------------------------------------------
+
+The logic's named-port module was first called kimpad_core, the name of the
+analog gm-stage and CCO subcircuit. A synthesised netlist of the logic would
+then clash with the analog netlist in one deck. The module is now
+kimpad_converter.
 
 2 gm-stage and CCO
 ==================
@@ -144,14 +153,6 @@ MHz), against about 9% planned. The pair offset and the mismatch of the fold
 mirror, which carries 20 times the diode current, both land on the 6 uA standing
 current of the CCO diode. K_VCO spread little (sigma 0.8 MHz/mV). This is open.
 
-1.7 Module name shared with the analog core
--------------------------------------------
-
-The logic's named-port module was first called kimpad_core, the name of the
-analog gm-stage and CCO subcircuit. A synthesised netlist of the logic would
-then clash with the analog netlist in one deck. The module is now
-kimpad_converter.
-
 3 Bias and buffer
 =================
 
@@ -197,22 +198,6 @@ With a PTAT ib_cco (-32% at ss_cold, +35% at ff_hot) and the CCO's own loss of
 frequency per microampere when cold, F_NOM sat at 250.8 MHz at ss_cold and
 570.7 MHz at ff_hot, on the edges of 250 to 590 MHz.
 
-4 Benches
-=========
-
-4.1 Measures read in the control section
-----------------------------------------
-
-Results of netlist ``.meas`` lines cannot be read in a ``.control`` section that
-runs its own ``tran``. The decks take parameters into the control section with
-``.csparam`` and measure there.
-
-4.2 Output redirection in control expressions
----------------------------------------------
-
-In an ngspice control section ``>`` redirects output, so a comparison written
-with it created stray files in the project root. Comparisons use ``gt``.
-
 3.7 Voltage-over-resistor ib_cco
 --------------------------------
 
@@ -248,6 +233,22 @@ operating point on both ramps at tt, ss_cold and ff_hot in the startup bench,
 through leakage alone. The planted fault of that kind is therefore listed as a
 miss. A second planted fault, the input pair of the gm-stage left uncrossed, turns
 the tuning gain negative at every corner and is caught by the tuning_gain row.
+
+4 Benches
+=========
+
+4.1 Measures read in the control section
+----------------------------------------
+
+Results of netlist ``.meas`` lines cannot be read in a ``.control`` section that
+runs its own ``tran``. The decks take parameters into the control section with
+``.csparam`` and measure there.
+
+4.2 Output redirection in control expressions
+---------------------------------------------
+
+In an ngspice control section ``>`` redirects output, so a comparison written
+with it created stray files in the project root. Comparisons use ``gt``.
 
 4.3 Run time of the conversion bench
 ------------------------------------

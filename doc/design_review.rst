@@ -6,7 +6,7 @@ kimpad design review
 ====================
 
 The plan was read against the specification before any circuit was drawn, and
-each failing case below was worked through by hand or by a small script of the
+each failing case below was worked through in arithmetic or by a small script of the
 plan's own equations. Nothing was simulated at that stage. The table gives each
 case, its severity, the fix taken into the plan, and the run or test of the
 project that covers it now. A cover marked "pending" is listed with its reason in
