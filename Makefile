@@ -6,6 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kimpad.toml
 PHASE   ?= 73.125
+comma   := ,
 CONVERSION_MINUTES := 15
 
 .PHONY: all logic conversion signoff test clean
@@ -55,6 +56,32 @@ signoff: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
+
+# ---------------------------------------------------------------- sweeps
+# Outside CI. Each writes its table into doc/, failures included.
+CROSSINGS       := ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_rfast,ff_hot_rslow
+CROSSING_BENCHES = startup tuning gm_noise buffer bias_loop
+
+.PHONY: crossings mismatch
+
+# The table is written even when rows fail; the target then fails after it.
+crossings: all
+	mkdir -p build
+	status=0; $(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	$(PYTHON) tools/values_table.py build/crossings/spec/values.csv \
+	  "Rows at the crossings (schematic, make crossings)" $(subst $(comma), ,$(CROSSINGS)) \
+	  > doc/crossings_table.rst && exit $$status
+
+mismatch: all
+	mkdir -p build
+	status=0; $(SIGNOFF) sim $(CONFIG) tuning --corner ss_cold,tt,ff_hot --samples 20 \
+	  --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \
+	cat build/mismatch.log; \
+	$(PYTHON) tools/values_table.py build/mismatch/spec/values.csv \
+	  "Tuning rows over 20 mismatch samples (schematic, make mismatch)" ss_cold tt ff_hot \
+	  > doc/mismatch_table.rst && exit $$status
 
 clean:
 	rm -rf build
