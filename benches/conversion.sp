@@ -1,3 +1,4 @@
+kimpad conversion, 16 windows on transistors with the logic in d_cosim
 * ------------------------------------------------------------------------------
 * conversion.sp  --  16-window conversion, transistors and logic
 * ------------------------------------------------------------------------------
