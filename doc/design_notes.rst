@@ -260,3 +260,53 @@ saved about 40%. Every simulation now runs at method=gear, reltol=1e-3. The
 tuning figures at tt moved by under 0.03% with this (HD3 by 0.6 dB). The
 conversion start was also brought forward, with a 0.2 us supply ramp and reset
 released at 1.3 us, so the run ends at 17.4 us.
+
+4.4 Conversion run time against its numerical scatter
+-----------------------------------------------------
+
+One conversion takes 700 to 1,160 s of CPU in CI, against an aim of 480 s, and a
+faster setting was to move no decoded phase by more than 0.03 deg at the same
+seed. A profile of a 3 us slice at tt (ngspice rusage) gave 141,098 time points
+for 3 us, 3.3 Newton iterations a point and 92% of the time in device
+evaluation, so the matrix solver (KLU) cannot help and only fewer time points
+can. ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
+device is present, which the other benches do not see. Every setting below was
+run on the same schematic (commit 9060314) at tt and 73.125 deg with seed 1,
+one conversion each, on a host running eight other simulations, so the CPU
+figures are high against CI's.
+
+.. list-table:: Conversion at tt, 73.125 deg, seed 1, schematic
+   :header-rows: 1
+
+   * - Setting
+     - CPU s
+     - Decoded phase
+     - Move
+   * - gear, reltol 1e-3, trtol 1 (the bench as committed)
+     - 1,673
+     - 73.663 deg
+     - reference
+   * - the same with xtrtol 7
+     - 1,172
+     - 73.128 deg
+     - -0.536 deg
+   * - the same with xtrtol 3
+     - 1,472
+     - 73.427 deg
+     - -0.236 deg
+   * - trapezoidal integration, reltol 1e-3, trtol 1
+     - 1,345
+     - 73.246 deg
+     - -0.418 deg
+   * - gear, reltol 5e-4, trtol 1 (accuracy check)
+     - 2,150
+     - 73.397 deg
+     - -0.266 deg
+
+No faster setting stays within 0.03 deg, and the tighter tolerance itself moves
+the phase by 0.27 deg. A 16-window conversion therefore carries about 0.3 deg
+of numerical scatter, because one count in one quarter moves the phase by about
+0.04 deg and a code change one window earlier by about 0.5 deg. The bench keeps
+its settings. The scatter is taken from the phase rows' margin (0.54 deg of
+error at tt against the limit of 1.0 deg), and the run time stays open with its
+best figure, 1,172 s at xtrtol 7 on a loaded host.
