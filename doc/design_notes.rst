@@ -271,7 +271,7 @@ for 3 us, 3.3 Newton iterations a point and 92% of the time in device
 evaluation, so the matrix solver (KLU) cannot help and only fewer time points
 can. ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
 device is present, which the other benches do not see. Every setting below was
-run on the same schematic (commit 9060314) at tt and 73.125 deg with seed 1,
+run on the same schematic (commit 77a6a52) at tt and 73.125 deg with seed 1,
 one conversion each, on a host running eight other simulations, so the CPU
 figures are high against CI's.
 
