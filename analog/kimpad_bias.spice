@@ -24,14 +24,19 @@ xp5  ib_buf pmir vdd  vdd sg13_lv_pmos w=8u   l=2u ng=8  as=2.72p  ad=2.72p  ps=
 * ib_cco is the Vgs of xn7 over xr2 rather than PTAT. xn7 sits in weak
 * inversion on a PTAT 1.25u, so the current rises at ss and cold, where the
 * ring is slow for a given current. The loop xn7, xn8, xp8, xp9 holds vx at
-* that Vgs. Its dominant pole is vy, which carries the output gates.
+* that Vgs. Its dominant pole is vy, which carries the output gates. xr3
+* moves the right-half-plane zero of the Miller capacitor xc1 into the left
+* half-plane, where it adds phase at crossover.
+* vbrk is the loop's break point for the stability bench, a plain wire here.
 xp7  vy    pmir vdd  vdd sg13_lv_pmos w=1u   l=2u       as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    $ PTAT 1.25u into xn7
 xn7  vy    vx   vss  vss sg13_lv_nmos w=12u  l=1u       as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u   $ weak inversion, Vgs near 0.17 V at tt
 xr2  vx    vss  vss  rppd w=1u l=500u                                                                 $ 1.25u at tt, 27 C
-xn8  vz    vy   vss  vss sg13_lv_nmos w=2u   l=8u       as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    $ loop unit, same as the output fingers
+xn8  vz    vyg  vss  vss sg13_lv_nmos w=2u   l=8u       as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    $ loop unit, same as the output fingers
+vbrk vyg   vy   0                                                                                    $ loop break, 0 V probe
 xp8  vz    vz   vdd  vdd sg13_lv_pmos w=1u   l=2u       as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    $ mirror diode
 xp9  vx    vz   vdd  vdd sg13_lv_pmos w=1u   l=2u       as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    $ returns the loop current into xr2
-xc1  vx    vy   cap_cmim w=30u l=30u                                                                  $ about 1.3p across xn7, damps the loop at ss_cold
+xc1  vx    vc   cap_cmim w=30u l=30u                                                                  $ about 1.3p across xn7
+xr3  vc    vy   vss  rppd w=1u l=100u                                                                 $ nulling, zero into the LHP
 xn9  ib_cco vy  vss  vss sg13_lv_nmos w=16u  l=8u ng=8  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u   $ x8, long for output resistance
 
 * ------------------------------------------------------------------ start-up
@@ -51,5 +56,6 @@ c4   sense vss 2f
 c5   vx    vss 3f
 c6   vy    vss 3f
 c7   vz    vss 3f
+c8   vc    vss 3f
 
 .ends kimpad_bias

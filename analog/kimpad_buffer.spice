@@ -11,13 +11,13 @@ xp1  mid1 in   vdd vdd sg13_lv_pmos w=1u   l=0.13u      as=0.34p ad=0.34p ps=2.6
 xn1  mid1 in   vss vss sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u  pd=1.68u     $ smallest load on the ring
 
 * ------------------------------------------------------------------ taper
-xp2  mid2 mid1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u      as=1.53p ad=1.53p ps=9.68u  pd=9.68u     $ fanout of four from mid1
-xn2  mid2 mid1 vss vss sg13_lv_nmos w=2u   l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u     $ balanced against xp2
+xp2  mid2 mid1 vdd vdd sg13_lv_pmos w=8u   l=0.13u      as=2.72p ad=2.72p ps=16.68u pd=16.68u    $ fanout of eight from mid1
+xn2  mid2 mid1 vss vss sg13_lv_nmos w=3.5u l=0.13u      as=1.19p ad=1.19p ps=7.68u  pd=7.68u     $ balanced against xp2
 
 * ------------------------------------------------------------------ driver
-* sized for 100 ps edges into 90 fF at ss, 1.08 V, -40 C
-xp3  clk  mid2 vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=2 as=4.76p ad=4.76p ps=28.68u pd=28.68u    $ rise under 100 ps at ss_cold
-xn3  clk  mid2 vss vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ fall under 100 ps at ss_cold
+* sized for 100 ps edges into 90 fF at ss, 1.08 V, 85 C behind the slowest ring
+xp3  clk  mid2 vdd vdd sg13_lv_pmos w=26u  l=0.13u ng=2 as=8.84p ad=8.84p ps=52.68u pd=52.68u    $ rise under 100 ps at ss, 85 C
+xn3  clk  mid2 vss vss sg13_lv_nmos w=12u  l=0.13u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u    $ fall under 100 ps at ss, 85 C
 
 * ------------------------------------------------------------------ bias load
 * The edges need no bias current, so ib only ends in a diode that gives the

@@ -7,13 +7,11 @@ kimpad gm_noise, input-referred noise of the core at 1.17 MHz
 
 .param vcm = 0.6
 
-* ---------------------------------------------------------------- supplies
+* ---------------------------------------------------------------- supply
 vdd    vdd    0 {vdd}
-vbias  vddb   0 {vdd}
 
 * ---------------------------------------------------------------- bias
-xbias  vddb 0 ib_gm ib_cco ib_buf kimpad_bias
-xnbuf  ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias  vdd 0 ib_gm ib_cco ib_buf kimpad_bias
 * wire-load estimates
 cwg    ib_gm  0 5f
 cwc    ib_cco 0 5f
@@ -28,10 +26,11 @@ vsn    srcn   0    dc {vcm}
 rsp    srcp   inp  500 noisy=0
 rsn    srcn   inn  500 noisy=0
 
-* ---------------------------------------------------------------- core
+* ---------------------------------------------------------------- core and buffer
 xcore  vdd 0 inp inn cco_out ib_gm ib_cco kimpad_core
-* wire-load estimate
-cl     cco_out 0 2f
+xbuf   vdd 0 cco_out clk ib_buf kimpad_buffer
+* clock pins of the CCO-domain logic, load estimate
+cclk   clk    0 90f
 
 * ---------------------------------------------------------------- run
 .control
@@ -39,6 +38,11 @@ set num_threads=1
 noise v(xcore.ictrl) vsp lin 1 1.17meg 1.17meg
 setplot noise1
 let vn_nv_rthz = inoise_spectrum*1e9
-echo "vn_nv_rthz = $&vn_nv_rthz"
+if vn_nv_rthz > 0 and vn_nv_rthz < 1e6
+  echo "vn_nv_rthz = $&vn_nv_rthz"
+else
+  echo "gm_noise: no finite noise figure"
+  quit 1
+end
 .endc
 .end

@@ -229,10 +229,101 @@ from the real bias through a supply ramp.
 -------------------------------------------
 
 With the start-up pull-up disabled (its gate on vdd), the bias still reached its
-operating point on both ramps at tt, ss_cold and ff_hot in the startup bench,
-through leakage alone. The planted fault of that kind is therefore listed as a
-miss. A second planted fault, the input pair of the gm-stage left uncrossed, turns
-the tuning gain negative at every corner and is caught by the tuning_gain row.
+operating point on both supply ramps at tt, ss_cold and ff_hot, so the planted
+fault of that kind was first listed as a miss. Leakage did not start it. The
+supply ramp itself pulls the bias out of its zero-current state, so a ramp
+cannot show whether the start-up circuit works. With the fault, the bias settled
+3.2 us after the 0.1 us ramp and 2.5 us after the 10 us ramp at ss_cold. The
+startup bench now has a third case (zero_start = 1) that holds the bias nodes
+at their zero-current values for the initial operating point and releases them
+with the supply already at vdd. From that state the faulty bias still carried
+under 1 nA of ib_gm at the end of the 5.5 us run at tt and ss_cold, and the
+startup_zero row catches it. At ff_hot leakage started it in 2.83 us. The intact
+bias settles from the same state in 0.74 us at tt, 1.13 us at ss_cold and
+1.01 us at ff_hot. cco_out is held low in that initial state as well, because
+at ff, -40 C, 1.32 V the ring otherwise stayed at its balanced point after the
+bias had settled.
+
+3.11 Start-up window shorter than its limit
+-------------------------------------------
+
+The startup deck first stopped 3 us after the ramp, so settle_us could never
+read above its 5 us limit, and it watched ib_gm alone while ib_cco settles
+later. The run now ends 5.5 us after the supply reaches 95%, and settle_us is
+the later of the two currents. On the 0.1 us ramp at ss_cold it reads 1.30 us.
+
+3.12 Phase margin of the ib_cco loop
+------------------------------------
+
+The ib_cco loop, broken at the gate of xn8 and measured with Tian's two
+injections, had 48.9 deg of phase margin at ss_cold and 57.2 deg at ff, -40 C,
+1.32 V (bias_loop bench). The Miller capacitor xc1 feeds the signal forward past
+xn7, which places a right-half-plane zero a few times above the crossover. A
+1 um by 100 um rppd (xr3) in series with xc1 moves the zero into the left
+half-plane. The following table gives the margin, the unity-gain frequency and
+the overshoot of ib_cco after a 25 nA step into vx, before and after xr3.
+
+.. list-table:: ib_cco loop before and after the nulling resistor (bias_loop bench, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Margin before
+     - Margin after
+     - Unity gain
+     - Overshoot before
+     - Overshoot after
+   * - tt
+     - 64.4 deg
+     - 77.1 deg
+     - 1.07 MHz
+     - 0.81%
+     - 0.002%
+   * - ss_cold
+     - 48.9 deg
+     - 70.3 deg
+     - 1.42 MHz
+     - 17.3%
+     - 0.54%
+   * - ff_hot
+     - 76.2 deg
+     - 83.1 deg
+     - 0.74 MHz
+     - 0.0002%
+     - 0.001%
+   * - ss, 85 C, 1.08 V
+     - 69.4 deg
+     - 79.9 deg
+     - 0.73 MHz
+     - 0%
+     - 0.0005%
+   * - ff, -40 C, 1.32 V
+     - 57.2 deg
+     - 73.2 deg
+     - 1.69 MHz
+     - 7.4%
+     - 0.03%
+   * - ff, 85 C, 1.08 V
+     - 76.2 deg
+     - 82.9 deg
+     - 0.71 MHz
+     - 0%
+     - 0.001%
+
+A 150 um resistor gave 79.7 deg at ss_cold but settled more slowly (573 ns
+against 542 ns at ff_hot), so 100 um was kept.
+
+3.13 Buffer edges behind the real ring
+--------------------------------------
+
+Driven by the CCO itself rather than an ideal 400 ps pulse, the buffer's edges
+into 90 fF exceeded 100 ps where the ring is slowest. At ss_cold and -5 mV
+(171.6 MHz) the clock rose in 104.2 ps and fell in 102.1 ps, and at ss, 85 C,
+1.08 V in 111.4 and 107.4 ps. The starved ring's slow edge passes through the
+minimum first stage, and the taper behind it was steep. The second stage went
+from 4.5/2 um to 8/3.5 um and the driver from 14/6 um to 26/12 um. The edges
+are now 90.9 and 84.0 ps at ss_cold and 95.3 and 86.9 ps at ss, 85 C, 1.08 V,
+both at -5 mV (buffer bench). The buffer draws 84 to 160 uA at tt between the
+two ends of the tuning range.
 
 4 Benches
 =========
