@@ -5,13 +5,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kimpad.toml
+CORE_CONFIG := signoff/core.toml
 PHASE   ?= 73.125
 comma   := ,
 CONVERSION_MINUTES := 15
 
 .PHONY: all logic conversion signoff test clean
 
-all: logic
+all: logic layout
 
 # ---------------------------------------------------------------- logic
 VERILATOR        ?= verilator
@@ -43,15 +44,40 @@ test-logic: build/logic/kimpad_logic_tb build/logic/kimpad_logic.so
 	build/logic/kimpad_logic_tb
 	$(NGSPICE) -b tests/logic/kimpad_logic_cosim.cir
 
+# ---------------------------------------------------------------- layout
+MAGIC   ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-picture
+
+layout: build/layout/kimpad_core.gds
+
+# Magic returns 0 after a script error, so the GDS is removed first and
+# checked after.
+build/layout/kimpad_core.gds: layout/kimpad_core.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/kimpad_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT) -zz -r layout/extblock.py -rd gds=$@
+
+layout-picture: build/layout/kimpad_core.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=doc/kimpad_core_layout.png
+
 # ---------------------------------------------------------------- runs
 conversion: all
 	@echo "conversion: one transistor run at tt, $(PHASE) deg, about $(CONVERSION_MINUTES) minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at phase_deg=$(PHASE)
 
+# Both configurations run even when the first fails, and the target then fails.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	@echo "Pending items (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	echo "Pending items (signoff/pending):"; \
+	grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"; \
+	exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests

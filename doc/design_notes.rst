@@ -151,7 +151,67 @@ output, are the options left open.
 Ten mismatch samples at tt spread F_NOM with a sigma of about 63 MHz (319 to 502
 MHz), against about 9% planned. The pair offset and the mismatch of the fold
 mirror, which carries 20 times the diode current, both land on the 6 uA standing
-current of the CCO diode. K_VCO spread little (sigma 0.8 MHz/mV). This is open.
+current of the CCO diode. K_VCO spread little (sigma 0.8 MHz/mV). Note 2.16 follows it up.
+
+2.12 Long pair and long fold in the control path
+------------------------------------------------
+
+A gm-stage with 25 uA per side, a pair of 48/1.5 um and a fold of 1.5/0.5 um
+units raised the share of signal current that reaches the CCO diode to about
+90%, but delayed the frequency by 1.27 ns at tt (design run, 1.7 us tuning
+deck, schematic). The pair's channel charge in series with the 500 ohm source cost 0.49 ns
+against a 0.25 um pair, and a high-impedance ictrl made each femtofarad there
+cost 9 ps instead of 4 ps. The pair stays short (L = 0.35 um) and the fold stays
+at the density and length of the CCO diode, so ictrl keeps a low impedance.
+
+2.13 Centre frequency set by the sink alone
+-------------------------------------------
+
+With a long fold the standing current of the CCO diode came from xnref alone,
+and F_NOM ran from 273 MHz (ss_cold) to 643 MHz (ff_hot), beyond 590 MHz. The
+tuning gain fell to 12.5 MHz/mV at ss, 85 C, 1.08 V (design runs). The fold
+at the diode's density carries a systematic part that tracks the ring over the
+corners, so it was kept and drawn as unit devices instead.
+
+2.14 Tail margin at ss_cold
+---------------------------
+
+The tails kept 17 mV of saturation margin at ss_cold with 0.55 V common mode,
+and the reference xnb sat at 0.353 V. The reference and the tails now use the
+same 4 um fingers at L = 0.5 um and a ratio of 10, near weak inversion. The
+tails keep 52 mV at ss_cold and 60 mV at ss, 85 C, 1.08 V, both at 0.55 V
+common mode (operating-point deck of the design runs).
+
+2.15 Tuning gain at the slow hot crossing
+-----------------------------------------
+
+K_VCO read 15.62 MHz/mV at ss, 85 C, 1.08 V, below the specification's limit
+of 16. A wider pair (64/0.35 um) with 155 ohm of degeneration raised it to
+16.23 MHz/mV there (tuning bench, schematic). Over seven sizings the ratio of
+K_VCO at ff, -40 C, 1.32 V to that at ss, 85 C, 1.08 V stayed between 2.44 and
+2.58, wider than the 2.5 that 16 to 40 MHz/mV allows, so the fast cold crossing
+reads 41.8 MHz/mV. This is open.
+
+2.16 F_NOM spread by device group
+---------------------------------
+
+With one device group at a time left with mismatch (nine samples at tt, 160 ns
+runs), the pair gave a sigma of 33 MHz, the control mirrors xpctl, xpbn and
+xnbn 23 MHz, the fold 18 MHz, and the sink chain and the ring 7 to 8 MHz each.
+F_NOM spread is K_VCO times the input-referred offset, so a larger pair is the
+main lever, and its drain capacitance on ictrl and its channel charge both add
+control-path delay. The fold is drawn as eight units per side and the sink
+chain at twice the length.
+
+2.17 Starving devices in a switching ring
+-----------------------------------------
+
+At the DC balanced point of the ring the starving devices sit in triode, so the
+operating-point margins of the ring are not meaningful. In a transient at tt the
+starving devices xps and xns run at -18 to 0 mV of margin (median) while they
+carry more than half of their peak current, because the inverter devices are
+small. Widening the inverter devices would load the taps and move F_NOM, so
+this is open.
 
 3 Bias and buffer
 =================
@@ -401,3 +461,59 @@ of numerical scatter, because one count in one quarter moves the phase by about
 its settings. The scatter is taken from the phase rows' margin (0.54 deg of
 error at tt against the limit of 1.0 deg), and the run time stays open with its
 best figure, 1,172 s at xtrtol 7 on a loaded host.
+
+5 Layout
+========
+
+5.1 Ring slowed by full-width tap tracks
+----------------------------------------
+
+The first drawing ran every ring tap along the whole ring on its gate tracks.
+Extracted, each tap carried 14 fF of wiring and ictrl 38 fF, and the ring ran
+near 106 MHz at tt (tuning bench, extracted), so the measurement refused the
+run for too few CCO periods. The ring's own tap capacitance is only about 3 fF,
+so wiring set its frequency. The stages were folded in the order 1 5 2 4 3 with
+each tap padded to two stage places, and the taps now reach their column
+through a via stack on the drains. Tap wiring fell to 3.0 to 3.2 fF.
+
+5.2 Drain-to-source coupling of generated stripes
+-------------------------------------------------
+
+The kit's MOS generator puts via1 and Metal2 on every source and drain stripe.
+In the pair and the fold this doubled the drain-to-source coupling, and ictrl
+carried 10 fF to s2 and 12 fF to vdd (extracted). The stripes now stay on
+Metal1 and reach Metal2 beside the device, which took ictrl from 38 to 26 fF in
+that version.
+
+5.3 Crowded contacts on narrow devices
+--------------------------------------
+
+On the 0.3 um ring NMOS the generator's stripe vias sat closer to the gate via
+than the rules allow (Magic M2.b and V1.b). The same Metal1 connection beside
+the device removed the errors.
+
+5.4 Metal2 area at narrow devices
+---------------------------------
+
+The kit's KLayout deck found five M2.d errors (minimum area 0.144 um2) on
+0.2 by 0.6 um stubs at the ring's narrow devices. Stubs are now at least
+0.75 um long.
+
+5.5 Wire loads refused by LVS
+-----------------------------
+
+LVS refused the schematic's estimated wire loads in the gm-stage and CCO as
+ideal elements. Once the core was drawn they left its netlists, and every
+bench runs on the extracted core.
+
+5.6 Magic script errors pass silently
+-------------------------------------
+
+Magic exits with status 0 after a Tcl error in a batch script. The make target
+removes the GDS first and checks that it was written.
+
+5.7 Row type overwritten in the script
+--------------------------------------
+
+A loop variable overwrote each row's well type, so the NWell and its taps were
+never drawn (Magic NW.b and NW.d errors). The variable was renamed.

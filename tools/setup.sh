@@ -19,7 +19,7 @@ fi
 python3 -m pip install -q --disable-pip-version-check pytest==9.2.0 numpy==2.4.6
 
 # ---------------------------------------------------------------- tools of the image
-for tool in ngspice verilator signoff; do
+for tool in ngspice verilator magic klayout signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
