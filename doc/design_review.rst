@@ -129,3 +129,104 @@ Two further cases were found by reading the plan and the specification.
      - Project rows startup_current and startup_cco on both ramps at every
        corner. A planted fault that disables the start-up path is a listed
        miss, because the bias still starts through leakage at every corner.
+
+3 Review of the first-cut circuit
+=================================
+
+The whole circuit at its first cut was read against the specification, its
+netlists were rerun one block at a time at the crossings and under mismatch,
+and the findings below were mended. The findings on the logic, the model, the
+flow and the power bench (C13 to C17) are taken up with those parts and stand
+in signoff/pending until then.
+
+.. list-table:: Findings on the first-cut circuit
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The startup deck stopped 3 us after the ramp, so settle_us could not
+       read above its 5 us limit, and ib_cco was not watched.
+     - start-up failure not caught
+     - The run ends 5.5 us after the ramp, settle_us is the later of ib_gm and
+       ib_cco, and a start from the forced zero-current state is added.
+     - Rows startup and startup_zero at every corner; crossings in
+       doc/crossings_table.rst.
+   * - C2
+     - Five conversions took 4,547 of a whole run's 6,600 CPU s.
+     - blocks the CI time aim
+     - No faster setting keeps the decoded phase within 0.03 deg, because the
+       conversion itself carries about 0.3 deg of numerical scatter (design
+       note 4.4). The settings are kept.
+     - Design note 4.4 with its table; open in signoff/pending.
+   * - C3
+     - The logic fault was pending although the self-checking bench existed.
+     - minor
+     - Planted fault logic_quadrature_sign in the decimator.
+     - Fault entry run by the self-checking Verilator bench.
+   * - C4
+     - Five one-line mutations of tuning_post.py passed every test.
+     - measurement error not caught
+     - Cases for the worst value in both halves of the window, a bad period
+       before settling, a non-finite value, a falling time axis, a silent tone
+       and a slow ring.
+     - tests/test_tuning_post.py; each mutation was applied to a copy and
+       failed the tests.
+   * - C5
+     - make signoff failed on an empty pending list; set-up ran inside make,
+       numpy was unpinned.
+     - CI fault
+     - Set-up runs before make, numpy is pinned, an empty list prints
+       "(none)".
+     - .ci/run.
+   * - C6
+     - README's CI time, the notes' order, two banners and a title line.
+     - minor
+     - Measured CI time with its core count; notes renumbered.
+     - README, design notes.
+   * - C7
+     - K_VCO was 15.62 MHz/mV at ss, 85 C, 1.08 V.
+     - fails tuning_gain at a crossing
+     - Wider pair with less degeneration, fold drawn as unit devices.
+     - Project rows tuning_gain_slow_hot (at least 16) and
+       tuning_gain_max_fast_cold (at most 40, open).
+   * - C8
+     - F_NOM sigma of 67 MHz at tt and about 155 MHz at ff_hot.
+     - stall or overspeed under mismatch
+     - Fold as eight unit devices a side, sink chain at twice the length, two
+       units for the vbn copies. The sigma stayed near 65 MHz at tt (design
+       note 2.16), and the trim from the fnom readout is not built.
+     - Project rows cco_fmax_mismatch and cco_fmin_mismatch (3 sigma, ten
+       samples at tt); make mismatch; open in signoff/pending.
+   * - C9
+     - The planted start-up fault was missed, because the supply ramp starts
+       the bias.
+     - start-up failure not caught
+     - The zero-current start in the startup bench.
+     - Fault startup_pullup_off, caught by startup_zero.
+   * - C10
+     - The ib_cco loop had 48.8 deg of phase margin at ss_cold.
+     - degrades stability margin
+     - Nulling resistor xr3 in series with xc1 (design note 3.12).
+     - bias_loop bench, rows bias_loop_stability and bias_loop_overshoot.
+   * - C11
+     - Tails at 17 mV of margin at ss_cold, starving devices at 15 mV.
+     - degrades headroom
+     - Tails and reference on 4 um fingers at L = 0.5 um, ratio 10 (design
+       note 2.14). The starving devices of the switching ring stay open
+       (design note 2.17).
+     - Operating-point runs at every corner and crossing (design note 2.14);
+       open in signoff/pending.
+   * - C12
+     - No wire loads on the gm-stage and CCO, the buffer bench driven by an
+       ideal pulse, the CCO under-loaded in two benches.
+     - optimistic figures
+     - Wire loads on the undrawn nets, then the drawn core's extraction; the
+       buffer bench driven by the real ring at both ends of its tuning range;
+       the real buffer and clock load behind the CCO in every bench.
+     - Every bench on the extracted core; rows clock_rise, clock_fall and
+       clock_duty at vin_mv of -5 and +5.
