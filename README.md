@@ -15,7 +15,7 @@ kimpad is a phase-to-digital converter for the low-IF receiver of a 2.4 GHz radi
 
 ## 1 Blocks
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). Every bench runs on the core's extracted netlist (capacitance only), while the bias and buffer stay schematic. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator.
 
 | Block | File | Function |
 |---|---|---|
@@ -23,7 +23,7 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 | kimpad_gm | analog/kimpad_gm.spice | NMOS pair with rppd degeneration, mirror fold into one control current |
 | kimpad_cco | analog/kimpad_cco.spice | five-stage current-starved ring |
 | kimpad_buffer | analog/kimpad_buffer.spice | inverter taper to a rail-to-rail clock root |
-| kimpad_core | analog/kimpad_core.spice | gm-stage and CCO, the cell to be drawn |
+| kimpad_core | analog/kimpad_core.spice, layout/kimpad_core.tcl | gm-stage and CCO, drawn (60.6 by 61.0 um) |
 | kimpad_logic | logic/kimpad_logic.sv | one input and one output vector for d_cosim |
 
 ## 2 Results
