@@ -71,10 +71,14 @@ conversion: all
 	@echo "conversion: one transistor run at tt, $(PHASE) deg, about $(CONVERSION_MINUTES) minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at phase_deg=$(PHASE)
 
-# Both configurations run even when the first fails, and the target then fails.
+# The core's configuration runs beside the converter's on two cores, and
+# the target fails after both when either fails.
 signoff: all
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j 2 > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff-core.log; \
 	echo "Pending items (signoff/pending):"; \
 	grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"; \
 	exit $$status
