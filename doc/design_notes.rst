@@ -517,3 +517,14 @@ removes the GDS first and checks that it was written.
 
 A loop variable overwrote each row's well type, so the NWell and its taps were
 never drawn (Magic NW.b and NW.d errors). The variable was renamed.
+
+5.8 Simulation time of the extracted core
+-----------------------------------------
+
+Magic extracts every finger of the drawn core as its own device, so the
+extracted core holds 209 MOS instances against 73 in the schematic, and every
+bench that runs it takes about three times the CPU of the schematic (a tuning
+run about 10 minutes instead of 3, a conversion over 36 minutes, both on a
+loaded host, in the sign-off run of commit 62336dc). The run-time allowances of
+the startup and conversion benches were raised to 45 and 90 minutes. Merging
+the parallel fingers in the extracted netlist is left open.
