@@ -51,7 +51,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-picture
 
-layout: build/layout/kimpad_core.gds
+layout: build/layout/kimpad_core.gds build/lvs/kimpad_gm.spice build/lvs/kimpad_cco.spice
+
+# The LVS view of a drawn block is its schematic without the estimated wire
+# loads, which the converter's schematic runs keep and the layout replaces.
+build/lvs/%.spice: analog/%.spice
+	mkdir -p build/lvs
+	sed -e '/^cw[0-9]/d' $< > $@
 
 # Magic returns 0 after a script error, so the GDS is removed first and
 # checked after.

@@ -31,6 +31,11 @@ xs3 vdd vss vbn ictrl tap2 tap3 kimpad_cco_stage
 xs4 vdd vss vbn ictrl tap3 tap4 kimpad_cco_stage
 xs5 vdd vss vbn ictrl tap4 out  kimpad_cco_stage
 
+* ---------------------------------------------------------------- wire load
+cw1    ictrl vss 3f
+cw2    vbn   vss 3f
+cw3    sink  vss 1f
+cw4    ib    vss 1f
 .ends kimpad_cco
 
 * ---------------------------------------------------------------- ring stage
@@ -39,4 +44,9 @@ xps  top  vbp vdd vdd sg13_lv_pmos w=2.4u  l=0.13u as=0.82p ad=0.82p ps=5.48u pd
 xpi  out  in  top vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u   ; small, the starving device limits
 xni  out  in  bot vss sg13_lv_nmos w=0.3u  l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u   ; small, the starving device limits
 xns  bot  vbn vss vss sg13_lv_nmos w=2.4u  l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; matches the PMOS side current
+
+* wire load
+cw1  out  vss 2f
+cw2  top  vss 0.5f
+cw3  bot  vss 0.5f
 .ends kimpad_cco_stage

@@ -42,4 +42,9 @@ xp2f  ictrl d1    vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u        as=0.82p ad=0.82p
 xp2g  ictrl d1    vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u        as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xp2h  ictrl d1    vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u        as=0.82p ad=0.82p ps=5.48u pd=5.48u
 
+* ---------------------------------------------------------------- wire load
+cw1   d1    vss   2f
+cw2   s1    vss   1f
+cw3   s2    vss   1f
+cw4   ib    vss   1f
 .ends kimpad_gm
