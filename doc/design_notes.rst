@@ -503,8 +503,9 @@ The kit's KLayout deck found five M2.d errors (minimum area 0.144 um2) on
 -----------------------------
 
 LVS refused the schematic's estimated wire loads in the gm-stage and CCO as
-ideal elements. Once the core was drawn they left its netlists, and every
-bench runs on the extracted core.
+ideal elements. The make target of the layout writes an LVS view of each
+netlist without them (build/lvs), which the core's configuration compares with
+the layout, while the converter's schematic runs keep them.
 
 5.6 Magic script errors pass silently
 -------------------------------------
@@ -525,6 +526,9 @@ Magic extracts every finger of the drawn core as its own device, so the
 extracted core holds 209 MOS instances against 73 in the schematic, and every
 bench that runs it takes about three times the CPU of the schematic (a tuning
 run about 10 minutes instead of 3, a conversion over 36 minutes, both on a
-loaded host, in the sign-off run of commit 62336dc). The run-time allowances of
-the startup and conversion benches were raised to 45 and 90 minutes. Merging
-the parallel fingers in the extracted netlist is left open.
+loaded host, in the sign-off run of commit 62336dc). The five conversions were
+still running after 60 minutes, so a CI run with every converter row on the
+extracted core would pass CI's time limit. The converter's rows therefore stay
+on the schematic core with its estimated wire loads, and the drawn core is
+signed off in its own configuration. Merging the parallel fingers in the
+extracted netlist is left open.

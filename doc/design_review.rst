@@ -228,5 +228,6 @@ in signoff/pending until then.
      - Wire loads on the undrawn nets, then the drawn core's extraction; the
        buffer bench driven by the real ring at both ends of its tuning range;
        the real buffer and clock load behind the CCO in every bench.
-     - Every bench on the extracted core; rows clock_rise, clock_fall and
+     - Wire loads in every schematic bench and the tuning row on the
+       extracted core (signoff/core.toml); rows clock_rise, clock_fall and
        clock_duty at vin_mv of -5 and +5.
