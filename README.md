@@ -28,31 +28,32 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/kimpad.toml` in a clean clone (the CI run), on the schematic: every analog block as transistors, with estimated wire loads and no layout yet. The conversion runs hold the logic in d_cosim. No figure here comes from the model or from an extracted layout.
+The converter's figures below come from one `signoff run signoff/kimpad.toml` on the working tree of commit 0aa98cd, on the schematic: every analog block as transistors, with estimated wire loads, and the logic in d_cosim for the conversions. The extracted figures come from `signoff run signoff/core.toml` on the drawn core (capacitance only). No figure here comes from the model. The table gives each row, its limit and its figure at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Decoded phase error after 16 windows at 28.125 deg | at most 1.0 deg (tt) | 0.29 deg | | | conversion |
-| Decoded phase error after 16 windows at 50.625 deg | at most 1.0 deg (tt) | 0.21 deg | | | conversion |
-| Decoded phase error after 16 windows at 73.125 deg | at most 1.0 deg (tt), 1.5 deg | 0.54 deg | 0.16 deg | 0.11 deg | conversion |
-| Tuning gain at 5 mV | at least 16 MHz/mV | 24.8 | 19.1 | 31.0 | tuning |
-| Tuning gain over 10 mismatch samples at tt | at least 16 MHz/mV | 23.5 to 25.8 | | | tuning |
-| Input-referred noise at 1.17 MHz | at most 30 nV/rtHz | 20.3 | 17.7 | 22.4 | gm_noise |
-| Bias settling after the supply ramp (worst of 0.1 and 10 us) | at most 5 us | 0.66 us | 0.61 us | 0.54 us | startup |
-| CCO frequency at the end of the supply ramp, no tone | 250 to 590 MHz (project) | 393 MHz | 252 MHz | 545 MHz | startup |
-| Centre frequency F_NOM, mean under the 5 mV tone | | 420 MHz | 266 MHz | 576 MHz | tuning |
-| Highest and lowest frequency at 5 mV | 100 to 800 MHz (project) | 297 to 545 | 172 to 362 | 422 to 732 | tuning |
-| Third harmonic of the frequency at 5 mV | at most -43 dB (project) | -52.7 dB | -49.9 dB | -52.8 dB | tuning |
-| Clock root rise and fall into 90 fF | at most 100 ps (project) | 70 and 67 ps | 97 and 96 ps | 55 and 56 ps | buffer |
-| Clock root duty cycle from a 400 MHz tap | 45 to 55% (project) | 50.5% | 51.2% | 50.8% | buffer |
-| Delay from the IF input to the CCO frequency | | 0.51 ns | 0.59 ns | 0.45 ns | tuning |
-| Current of gm-stage and CCO | | 259 uA | 165 uA | 374 uA | tuning |
-| Bias current ib_gm at the end of the ramp | 5.5 to 16.5 uA (project) | 10.2 uA | 6.95 uA | 13.8 uA | startup |
-| Total power, logic included | at most 2.0 mW (tt) | not measured | | | power, pending |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Decoded phase error after 16 windows at 28.125 deg | schematic | at most 1.0 deg (tt) | 0.16 deg | | | conversion |
+| Decoded phase error after 16 windows at 50.625 deg | schematic | at most 1.0 deg (tt) | 0.22 deg | | | conversion |
+| Decoded phase error after 16 windows at 73.125 deg | schematic | at most 1.0 deg (tt), 1.5 deg | 0.34 deg | 0.59 deg | 0.10 deg | conversion |
+| Tuning gain at 5 mV | schematic | at least 16 MHz/mV | 26.4 | 19.9 | 33.4 | tuning |
+| Tuning gain at 5 mV | extracted | at least 16 MHz/mV | 23.3 | 17.2 | 30.2 | tuning (core) |
+| Tuning gain at ss, 85 C, 1.08 V | schematic | at least 16 MHz/mV (project) | | 16.2 | | tuning |
+| Tuning gain at ff, -40 C, 1.32 V | schematic | at most 40 MHz/mV (project) | | | 41.8, open | tuning |
+| Input-referred noise at 1.17 MHz | schematic | at most 30 nV/rtHz | 18.7 | 16.3 | 20.9 | gm_noise |
+| Bias settling after the supply ramp, 0.1 and 10 us | schematic | at most 5 us | 0.69, 0.57 us | 1.30, 0.61 us | met | startup |
+| Phase margin of the ib_cco loop | schematic | at least 45 deg | 77.1 | 70.3 | 83.1 | bias_loop |
+| Centre frequency F_NOM under the 5 mV tone | schematic | | 418 MHz | 265 MHz | 584 MHz | tuning |
+| Centre frequency F_NOM under the 5 mV tone | extracted | | 374 MHz | 232 MHz | 534 MHz | tuning (core) |
+| Highest and lowest frequency at 5 mV | schematic | 100 to 800 MHz (project) | 287 to 550 | 167 to 365 | 418 to 752 | tuning |
+| Third harmonic of the frequency at 5 mV | schematic | at most -43 dB (project) | -49.9 dB | -50.0 dB | -49.7 dB | tuning |
+| Delay from the IF input to the CCO frequency | schematic | | 0.67 ns | 0.77 ns | 0.59 ns | tuning |
+| Delay from the IF input to the CCO frequency | extracted | | 0.79 ns | 0.90 ns | 0.70 ns | tuning (core) |
+| Current of gm-stage and CCO | schematic | | 266 uA | 167 uA | 400 uA | tuning |
+| Total power, logic included | | at most 2.0 mW (tt) | not measured | | | power, pending |
 
-The model, the logic's bench around the model, its reset test, the OpenROAD flow and the drawn core are not built yet, and their rows stand in `signoff/pending` together with the power bench and every other open item. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 28.9 fF on ictrl and 8.2 fF on vbn. The crossings, the mismatch sweep and the remaining rows are described in doc/crossings.rst, doc/design_notes.rst and `signoff/pending`, which lists every row and part that is open with its best figure. The model, the logic's bench around the model, its reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
 
-The decoded phase is untrimmed. All five conversions decode late by 0.1 to 0.5 deg, about 0.2 deg of which is the 0.5 ns delay of the control path; the rest is counter rounding dithered by the seeded input noise (20 nV/rtHz, the gm_noise result at tt).
+The decoded phase is untrimmed. A 16-window conversion carries about 0.3 deg of numerical scatter from the simulator's tolerances (design note 4.4), which is taken from the margin of the phase rows.
 
 ## 3 Use
 
@@ -65,4 +66,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`). A whole run took 46 minutes on 8 cores, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side.
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole CI run on record took 2,405 s on 8 cores, before the core was drawn. The sign-off run of commit 0aa98cd took about 55 minutes on 8 cores, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side, and the core's configuration runs beside it on two cores.
