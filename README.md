@@ -66,4 +66,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole CI run on record took 2,405 s on 8 cores, before the core was drawn. The sign-off run of commit 0aa98cd took about 55 minutes on 8 cores, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side, and the core's configuration runs beside it on two cores.
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole CI run on record took 2,405 s on 8 cores, before the core was drawn. The sign-off run of commit 0aa98cd took about 60 minutes on 8 cores, faults included, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side, and the core's configuration runs beside it on two cores.
