@@ -12,7 +12,7 @@ CONVERSION_MINUTES := 15
 
 .PHONY: all logic conversion signoff test clean
 
-all: logic layout
+all: logic layout core-extracted
 
 # ---------------------------------------------------------------- logic
 VERILATOR        ?= verilator
@@ -49,9 +49,14 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture core-extracted
 
-layout: build/layout/kimpad_core.gds build/lvs/kimpad_gm.spice build/lvs/kimpad_cco.spice
+LVS_VIEWS := build/lvs/kimpad_gm.spice build/lvs/kimpad_cco.spice
+
+layout: build/layout/kimpad_core.gds $(LVS_VIEWS)
+
+# Apart from layout, whose planted fault must still build when LVS fails.
+core-extracted: build/layout/kimpad_core.merged.spice
 
 # The LVS view of a drawn block is its schematic without the estimated wire
 # loads, which the converter's schematic runs keep and the layout replaces.
@@ -68,6 +73,14 @@ build/layout/kimpad_core.gds: layout/kimpad_core.tcl layout/extblock.py
 	  < /dev/null > build/layout/magic.log 2>&1
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(KLAYOUT) -zz -r layout/extblock.py -rd gds=$@
+
+# The converter's rows run the extracted core with each schematic instance's
+# fingers merged again into one device.
+build/layout/kimpad_core.merged.spice: build/layout/kimpad_core.gds $(LVS_VIEWS) \
+    analog/kimpad_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract $(CORE_CONFIG) kimpad_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/kimpad_core.spice $@ \
+	  analog/kimpad_core.spice $(LVS_VIEWS)
 
 layout-picture: build/layout/kimpad_core.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=doc/kimpad_core_layout.png

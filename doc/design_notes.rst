@@ -532,3 +532,16 @@ extracted core would pass CI's time limit. The converter's rows therefore stay
 on the schematic core with its estimated wire loads, and the drawn core is
 signed off in its own configuration. Merging the parallel fingers in the
 extracted netlist is left open.
+
+5.9 Fingers merged again for the converter's runs
+-------------------------------------------------
+
+layout/merge_fingers.py gathers the fingers of Magic's extraction back into
+the schematic's instances (207 fingers into 50 devices, 4 shorted dummies
+dropped); make core-extracted writes build/layout/kimpad_core.merged.spice.
+A tuning run at tt on it (signoff sim with the core as an extracted cell,
+14 runs with 10 mismatch samples) read K_VCO 23.286 MHz/mV, equal to the
+23.3 of the core's sign-off on one finger per device, in 42 CPU minutes for
+the 14 runs, about the schematic's time. On it cco_fmin_mismatch at tt read
+64.4 MHz against 100 (F_NOM sigma 69.7 MHz). The converter's configuration
+does not use it yet: a whole run on it has not been made.
