@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# merge_fingers.py  --  one MOS instance per drawn device in an extracted netlist
+# merge_fingers.py  --  an extracted netlist with the schematic's MOS instances
 # ------------------------------------------------------------------------------
 # Magic extracts every gate finger as its own MOS instance. Fingers that share
 # gate, bulk and the pair of diffusion nets are gathered again into the
@@ -170,6 +170,9 @@ def main(argv):
         fh.write(f"* {fingers} MOS fingers merged into {devices} devices, "
                  f"{dropped} shorted dummies dropped.\n")
         fh.write("\n".join(out) + "\n")
+    for note in out:
+        if note.startswith("* ") and note.endswith("merged into one device"):
+            print("merge_fingers: " + note[2:], file=sys.stderr)
     print(f"merge_fingers: {fingers} fingers -> {devices} devices, "
           f"{dropped} shorted dummies dropped")
 
