@@ -462,6 +462,16 @@ its settings. The scatter is taken from the phase rows' margin (0.54 deg of
 error at tt against the limit of 1.0 deg), and the run time stays open with its
 best figure, 1,172 s at xtrtol 7 on a loaded host.
 
+4.5 Conversion time-out in CI
+-----------------------------
+
+In a clean-clone CI run of commit 5d6bb40 the conversion at ff_hot had not
+finished after its 60 minute time-out, while the other four conversions and
+every other bench had; ten simulations shared the host's eight cores (the
+converter's runs beside the core's configuration on two). The fast ring takes
+the most time steps. The bench's time-out is now 90 minutes; its circuit,
+settings and rows are unchanged. CI's time with it is in README.
+
 5 Layout
 ========
 
@@ -545,3 +555,8 @@ A tuning run at tt on it (signoff sim with the core as an extracted cell,
 the 14 runs, about the schematic's time. On it cco_fmin_mismatch at tt read
 64.4 MHz against 100 (F_NOM sigma 69.7 MHz). The converter's configuration
 does not use it yet: a whole run on it has not been made.
+
+The merge step first sat in make layout. With the core's planted layout
+fault applied, signoff extract refuses the unmatched layout, so the fault's
+build (make layout) failed instead of reaching its LVS check. The step now
+has its own target, core-extracted, which make all runs.
