@@ -66,4 +66,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole CI run on record took 2,405 s on 8 cores, before the core was drawn. The sign-off run of commit 0aa98cd took about 60 minutes on 8 cores, faults included, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side, and the core's configuration runs beside it on two cores.
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit fd13100, empty HOME) took 4,835 s on 8 cores, with 27,878 CPU seconds in its child processes (user 27,696 s, system 182 s); the converter ended SIGNOFF OPEN and the drawn core SIGNOFF PASS. The sign-off run of commit 0aa98cd took about 60 minutes on 8 cores, faults included, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side, and the core's configuration runs beside it on two cores.
