@@ -9,6 +9,8 @@ CORE_CONFIG := signoff/core.toml
 PHASE   ?= 73.125
 comma   := ,
 CONVERSION_MINUTES := 15
+# cores for the sweeps outside CI
+SWEEP_JOBS ?= 3
 
 .PHONY: all logic conversion signoff test clean
 
@@ -117,19 +119,19 @@ CROSSING_BENCHES = startup tuning gm_noise buffer bias_loop
 crossings: all
 	mkdir -p build
 	status=0; $(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	  -j $(SWEEP_JOBS) --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; \
 	$(PYTHON) tools/values_table.py build/crossings/spec/values.csv \
-	  "Rows at the crossings (schematic, make crossings)" $(subst $(comma), ,$(CROSSINGS)) \
+	  "Rows at the crossings (extracted core, make crossings)" $(subst $(comma), ,$(CROSSINGS)) \
 	  > doc/crossings_table.rst && exit $$status
 
 mismatch: all
 	mkdir -p build
 	status=0; $(SIGNOFF) sim $(CONFIG) tuning --corner ss_cold,tt,ff_hot --samples 20 \
-	  --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \
+	  -j $(SWEEP_JOBS) --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \
 	cat build/mismatch.log; \
 	$(PYTHON) tools/values_table.py build/mismatch/spec/values.csv \
-	  "Tuning rows over 20 mismatch samples (schematic, make mismatch)" ss_cold tt ff_hot \
+	  "Tuning rows over 20 mismatch samples (extracted core, make mismatch)" ss_cold tt ff_hot \
 	  > doc/mismatch_table.rst && exit $$status
 
 clean:

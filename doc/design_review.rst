@@ -65,7 +65,7 @@ signoff/pending.
        hours of CPU.
      - blocks CI time
      - Split power bench of two one-window runs.
-     - Power row, pending until the bench is built. A hand synthesis of the
+     - Power row, pending until the bench is built. A trial synthesis of the
        converter logic (Yosys synth and abc on the typical sg13g2 library)
        gave 2634 cells, about three times the plan's estimate.
    * - R7
