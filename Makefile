@@ -113,7 +113,7 @@ test: all
 CROSSINGS       := ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_rfast,ff_hot_rslow
 CROSSING_BENCHES = startup tuning gm_noise buffer bias_loop
 
-.PHONY: crossings mismatch
+.PHONY: crossings crossings-conversion mismatch
 
 # The table is written even when rows fail; the target then fails after it.
 crossings: all
@@ -124,6 +124,16 @@ crossings: all
 	$(PYTHON) tools/values_table.py build/crossings/spec/values.csv \
 	  "Rows at the crossings (extracted core, make crossings)" $(subst $(comma), ,$(CROSSINGS)) \
 	  > doc/crossings_table.rst && exit $$status
+
+# One conversion at each crossing, at the phase of the corner row (73.125 deg).
+crossings-conversion: all
+	mkdir -p build
+	status=0; $(SIGNOFF) sim sweeps/crossings.toml conversion --corner $(CROSSINGS) --at phase_deg=73.125 \
+	  -j $(SWEEP_JOBS) --samples 0 --out build/crossings_conversion > build/crossings_conversion.log 2>&1 || status=$$?; \
+	cat build/crossings_conversion.log; \
+	$(PYTHON) tools/values_table.py build/crossings_conversion/spec/values.csv \
+	  "Conversion at the crossings (extracted core, make crossings-conversion)" $(subst $(comma), ,$(CROSSINGS)) \
+	  > doc/crossings_conversion_table.rst && exit $$status
 
 mismatch: all
 	mkdir -p build

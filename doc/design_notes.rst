@@ -560,3 +560,17 @@ The merge step first sat in make layout. With the core's planted layout
 fault applied, signoff extract refuses the unmatched layout, so the fault's
 build (make layout) failed instead of reaching its LVS check. The step now
 has its own target, core-extracted, which make all runs.
+
+5.10 Converter rows on the merged extracted core
+------------------------------------------------
+
+With the fingers merged (note 5.9), the converter's configuration now takes the
+core as one leaf cell with its layout, so every converter row (conversion,
+tuning, gm_noise, startup, buffer, bias_loop) runs the extracted core, and the
+schematic's estimated wire loads on the drawn nets are gone. One conversion at
+tt on it (signoff sim of the conversion bench at commit aca11ba,
+build/run_conv_tt, two runs side by side on a host running eight simulations)
+took 1,045 to 1,058 s of CPU for each of the three phases, within the 692 to
+1,159 s that the schematic took in CI, and decoded 28.034, 50.647 and
+73.477 deg, errors of 0.091, 0.022 and 0.352 deg against the 1.0 deg of
+phase16_typical. The run time stays open against the aim of 480 s (note 4.4).

@@ -15,7 +15,7 @@ kimpad is a phase-to-digital converter for the low-IF receiver of a 2.4 GHz radi
 
 ## 1 Blocks
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). The core's own configuration (signoff/core.toml) signs it off with DRC, LVS and the tuning gain on its extracted netlist (capacitance only). The converter's rows still run the core's schematic with estimated wire loads, because the extracted core holds every finger as its own device and takes about three times the CPU. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). The core's own configuration (signoff/core.toml) signs it off with DRC, LVS and the tuning gain on its extracted netlist (capacitance only). The converter's rows run the same extracted core, with its fingers merged back into the schematic's devices by `layout/merge_fingers.py` (`make core-extracted`), beside the bias and buffer schematics. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator.
 
 | Block | File | Function |
 |---|---|---|
