@@ -113,7 +113,7 @@ test: all
 CROSSINGS       := ss_hot,ff_cold,ff_hot_low,ss_cold_high,ss_cold_rfast,ff_hot_rslow
 CROSSING_BENCHES = startup tuning gm_noise buffer bias_loop
 
-.PHONY: crossings crossings-conversion mismatch
+.PHONY: crossings crossings-conversion headroom mismatch
 
 # The table is written even when rows fail; the target then fails after it.
 crossings: all
@@ -134,6 +134,18 @@ crossings-conversion: all
 	$(PYTHON) tools/values_table.py build/crossings_conversion/spec/values.csv \
 	  "Conversion at the crossings (extracted core, make crossings-conversion)" $(subst $(comma), ,$(CROSSINGS)) \
 	  > doc/crossings_conversion_table.rst && exit $$status
+
+# Saturation margin at the CI corners and the crossings, on the schematic
+# core, whose device names the deck reads (benches/headroom.sp).
+HEADROOM_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
+headroom: all
+	mkdir -p build
+	status=0; $(SIGNOFF) sim sweeps/crossings.toml headroom --schematic --corner $(HEADROOM_CORNERS) \
+	  -j $(SWEEP_JOBS) --samples 0 --out build/headroom > build/headroom.log 2>&1 || status=$$?; \
+	cat build/headroom.log; \
+	$(PYTHON) tools/values_table.py build/headroom/spec/values.csv \
+	  "Saturation margin (schematic core, make headroom)" $(subst $(comma), ,$(HEADROOM_CORNERS)) \
+	  > doc/headroom_table.rst && exit $$status
 
 mismatch: all
 	mkdir -p build
