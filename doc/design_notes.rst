@@ -216,18 +216,18 @@ this is open.
 2.18 Tail margin at the fast-resistor cold crossing
 ---------------------------------------------------
 
-make headroom (benches/headroom.sp, schematic core, run on the working tree
-of commit 1ac525e with the bench added, build/headroom) reads the saturation margin of every device that must stay saturated at
-0.55, 0.6 and 0.65 V of common mode with -5 and +5 mV across the input, at the
-three CI corners and the six crossings. Every device keeps at least 51.5 mV
-except the tail xt1 at ss, -40 C, 1.08 V with the fast passives
-(ss_cold_rfast), which keeps 44.7 mV at 0.55 V of common mode: the fast rppd
-raises ib_gm and with it the tail's vdsat, while the pair's source sits lowest
-there. The tails carry only the common-mode current, and the degeneration sets
-the differential gain. A tuning run at that crossing and 0.55 V (signoff sim of
-the tuning bench with vcm=0.55, extracted core) read K_VCO 18.23 MHz/mV, F_NOM
-265.5 MHz and HD3 -51.5 dB, against 18.06 MHz/mV, 266.3 MHz and -51.6 dB at
-0.6 V, so the lower margin moves no row. A wider tail would lower its vdsat
+make headroom (benches/headroom.sp, schematic core, run on the working tree of
+commit 1ac525e with the bench added, build/headroom) reads the saturation
+margin of every device that must stay saturated at 0.55, 0.6 and 0.65 V of
+common mode with -5 and +5 mV across the input, at the three CI corners and the
+six crossings. Every device keeps at least 51.5 mV except the tail xt1 at ss,
+-40 C, 1.08 V with the fast passives (ss_cold_rfast), which keeps 44.7 mV at
+0.55 V of common mode, where the pair's threshold is highest and its source
+sits lowest. The tails carry only the common-mode current, and the degeneration
+sets the differential gain. A tuning run at that crossing and 0.55 V (signoff
+sim of the tuning bench with vcm=0.55, extracted core) read K_VCO 18.23 MHz/mV,
+F_NOM 265.5 MHz and HD3 -51.5 dB, against 18.06 MHz/mV, 266.3 MHz and -51.6 dB
+at 0.6 V, so the lower margin moves no row. A wider tail would lower its vdsat
 only slowly near weak inversion and needs a new drawing and extraction, so the
 device runs with 44.7 mV there, and the figure stands in signoff/pending.
 Diode-connected devices are left out of the check, since with vds = vgs they
