@@ -37,7 +37,7 @@ xp8  vz    vz   vdd  vdd sg13_lv_pmos w=1u   l=2u       as=0.34p  ad=0.34p  ps=2
 xp9  vx    vz   vdd  vdd sg13_lv_pmos w=1u   l=2u       as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    $ returns the loop current into xr2
 xc1  vx    vc   cap_cmim w=30u l=30u                                                                  $ about 1.3p across xn7
 xr3  vc    vy   vss  rppd w=1u l=100u                                                                 $ nulling, zero into the LHP
-xn9  ib_cco vy  vss  vss sg13_lv_nmos w=16u  l=8u ng=8  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u   $ x8, long for output resistance
+xn9  ib_cco vy  vss  vss sg13_lv_nmos w=22u  l=8u ng=11 as=7.48p  ad=7.48p  ps=44.68u  pd=44.68u   $ x11, centres F_NOM in 250 to 590 MHz on the extracted core; long for output resistance
 
 * ------------------------------------------------------------------ start-up
 * sense is held high by a 40u-long PMOS while ngate is low, which turns xn6

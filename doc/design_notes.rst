@@ -406,6 +406,25 @@ are now 90.9 and 84.0 ps at ss_cold and 95.3 and 86.9 ps at ss, 85 C, 1.08 V,
 both at -5 mV (buffer bench). The buffer draws 84 to 160 uA at tt between the
 two ends of the tuning range.
 
+3.14 Centre frequency below its range on the extracted core
+-----------------------------------------------------------
+
+With every converter row on the extracted core (note 5.10), the clean-clone CI
+run of commit 76ebcda failed the project row startup_cco: the CCO at rest ran
+at 226.4 MHz at ss_cold after the 0.1 us ramp, below the 250 MHz of the plan's
+range, while ff_hot read 513.0 MHz against 590. The drawn ring taps and ictrl
+carry more capacitance than the schematic's estimates. The ring's standing
+current follows ib_cco through xnref, so the bias's output xn9 grew, the only
+change outside the drawn core. With nine units in place of eight (ib_cco up by
+12%) the startup bench read 239.5 MHz at ss_cold and 518.1 MHz at ff_hot (10 us
+ramp), since F_NOM moves with about 0.4 of the current's change at ss_cold and
+0.09 at ff_hot. With eleven units it reads 270.8 MHz at ss_cold and 536.9 MHz
+at ff_hot, near the geometric centre of 250 to 590 MHz. At ss_cold the tuning
+bench then reads K_VCO 17.06 MHz/mV (17.24 before), F_NOM 271.8 MHz, fmin
+186.2 MHz (145.9 before) and 13.99 MHz/mV at 85 C (14.06 before), and the
+ib_cco loop keeps 67.5 deg of phase margin (70.3 before). All of these are
+signoff sim runs of one bench at one corner on the extracted core.
+
 4 Benches
 =========
 
