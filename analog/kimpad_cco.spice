@@ -8,8 +8,8 @@
 * The sink chain sets the standing current of the CCO diode, so it lands on
 * F_NOM unamplified. Its devices are twice the length of a plain mirror for
 * matching; their gates sit on DC nets.
-xpib   ib    ib    vdd vdd sg13_lv_pmos w=4u    l=2u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; diode for ib from the bias
-xpsk   sink  ib    vdd vdd sg13_lv_pmos w=2u    l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; half of ib, saves current
+xpib   ib    ib    vdd vdd sg13_lv_pmos w=8u    l=2u    ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   ; diode for ib, two 4u fingers: a low Vsg leaves the bias output 50 mV at ss, cold
+xpsk   sink  ib    vdd vdd sg13_lv_pmos w=4u    l=2u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; half of ib, saves current
 xnsk   sink  sink  vss vss sg13_lv_nmos w=2u    l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; turns it into a sink bias
 xnref  ictrl sink  vss vss sg13_lv_nmos w=2.4u  l=2u    as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; 0.6 ib standing current on ictrl
 

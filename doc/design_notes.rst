@@ -420,10 +420,21 @@ change outside the drawn core. With nine units in place of eight (ib_cco up by
 ramp), since F_NOM moves with about 0.4 of the current's change at ss_cold and
 0.09 at ff_hot. With eleven units it reads 270.8 MHz at ss_cold and 536.9 MHz
 at ff_hot, near the geometric centre of 250 to 590 MHz. At ss_cold the tuning
-bench then reads K_VCO 17.06 MHz/mV (17.24 before), F_NOM 271.8 MHz, fmin
-186.2 MHz (145.9 before) and 13.99 MHz/mV at 85 C (14.06 before), and the
-ib_cco loop keeps 67.5 deg of phase margin (70.3 before). All of these are
-signoff sim runs of one bench at one corner on the extracted core.
+bench then reads K_VCO 17.06 MHz/mV (17.24 before), F_NOM 271.8 MHz, fmin 186.2
+MHz (145.9 before) and 13.99 MHz/mV at 85 C (14.06 before), and the ib_cco loop
+keeps 67.5 deg of phase margin (70.3 before). All of these are signoff sim runs
+of one bench at one corner on the extracted core. A run of make headroom with
+eleven units then found xn9 itself at -4.7 mV of saturation margin at
+ss_cold_rfast, where ib_cco is largest: the core's PMOS diode xpib, one 4 um
+finger at L = 2 um, needed so much Vsg at 24 uA and 1.08 V that the bias output
+lost its headroom. xpib is now two 4 um fingers and xpsk one of 4 um, the same
+ratio of one half, which brought xn9 back above the tail's 44.4 mV, the
+smallest margin at that crossing (make headroom). The drawn core grew by one
+finger within the same outline and passes DRC and LVS (signoff run of
+signoff/core.toml with --only drc,lvs,pex). The startup bench then reads 268.9
+MHz at ss_cold and 533.7 MHz at ff_hot after the 0.1 us ramp, and the tuning
+bench at ff_hot reads fmax 705.2 MHz, K_VCO 30.15 MHz/mV and 37.71 MHz/mV at
+-40 C.
 
 4 Benches
 =========

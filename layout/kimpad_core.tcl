@@ -13,8 +13,8 @@ array set size {
     xt    { 240    0.5    60 }
     xm    { 64     0.35   16 }
     xp    { 2.4    0.13   1  }
-    xpib  { 4      2      1  }
-    xpsk  { 2      2      1  }
+    xpib  { 8      2      2  }
+    xpsk  { 4      2      1  }
     xnsk  { 2      2      1  }
     xnref { 2.4    2      1  }
     xpctl { 1      0.13   1  }
@@ -166,7 +166,7 @@ set row_fold [list p up 0 $fold \
 set direct_nets {out tap1 tap2 tap3 tap4}
 set stage_nets {{out tap1} {tap1 tap2} {tap2 tap3} {tap3 tap4} {tap4 out}}
 set reference_p [list \
-    [unit xpib ib_cco ib_cco vdd 1] [unit xpsk sink ib_cco vdd 1] \
+    [unit xpib ib_cco ib_cco vdd 2] [unit xpsk sink ib_cco vdd 1] \
     [unit xpbn vbn ictrl vdd 1] [unit xpctl ictrl ictrl vdd 1] \
     [unit xpbn vbn ictrl vdd 1]]
 set reference_n [list [unit xnbn vbn vbn vss 1] [unit xnbn vbn vbn vss 1]]
