@@ -232,7 +232,9 @@ only slowly near weak inversion and needs a new drawing and extraction, so the
 device runs with 44.7 mV there, and the figure stands in signoff/pending.
 Diode-connected devices are left out of the check, since with vds = vgs they
 cannot leave saturation; the ring's devices and the bias's start-up devices
-switch and are left out too (note 2.17).
+switch and are left out too (note 2.17). With the bias and CCO diode of note
+3.14 the same target reads 44.4 mV for the tail there and at least 51.2 mV
+everywhere else (commit 02ca463).
 
 3 Bias and buffer
 =================
