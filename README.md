@@ -28,30 +28,34 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## 2 Results
 
-The converter's figures below come from one `signoff run signoff/kimpad.toml` on the working tree of commit 0aa98cd, on the schematic: every analog block as transistors, with estimated wire loads, and the logic in d_cosim for the conversions. The extracted figures come from `signoff run signoff/core.toml` on the drawn core (capacitance only). No figure here comes from the model. The table gives each row, its limit and its figure at each corner.
+The figures below come from the clean-clone CI run of commit 2919e34 (`signoff run signoff/kimpad.toml` and `signoff run signoff/core.toml` inside `make test`). Every converter row runs the drawn core's extracted netlist (capacitance only, fingers merged), with the bias and buffer as schematics and the logic in d_cosim for the conversions; the column Netlist says so row by row. The figures marked "tuning" and "startup" without a row of their own are printed by those benches in the same run. No figure here comes from the model. The crossings, the mismatch sweep and the saturation margins are in doc/crossings.rst, from the make targets named there.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Decoded phase error after 16 windows at 28.125 deg | schematic | at most 1.0 deg (tt) | 0.16 deg | | | conversion |
-| Decoded phase error after 16 windows at 50.625 deg | schematic | at most 1.0 deg (tt) | 0.22 deg | | | conversion |
-| Decoded phase error after 16 windows at 73.125 deg | schematic | at most 1.0 deg (tt), 1.5 deg | 0.34 deg | 0.59 deg | 0.10 deg | conversion |
-| Tuning gain at 5 mV | schematic | at least 16 MHz/mV | 26.4 | 19.9 | 33.4 | tuning |
-| Tuning gain at 5 mV | extracted | at least 16 MHz/mV | 23.3 | 17.2 | 30.2 | tuning (core) |
-| Tuning gain at ss, 85 C, 1.08 V | schematic | at least 16 MHz/mV (project) | | 16.2 | | tuning |
-| Tuning gain at ff, -40 C, 1.32 V | schematic | at most 40 MHz/mV (project) | | | 41.8, open | tuning |
-| Input-referred noise at 1.17 MHz | schematic | at most 30 nV/rtHz | 18.7 | 16.3 | 20.9 | gm_noise |
-| Bias settling after the supply ramp, 0.1 and 10 us | schematic | at most 5 us | 0.69, 0.57 us | 1.30, 0.61 us | met | startup |
-| Phase margin of the ib_cco loop | schematic | at least 45 deg | 77.1 | 70.3 | 83.1 | bias_loop |
-| Centre frequency F_NOM under the 5 mV tone | schematic | | 418 MHz | 265 MHz | 584 MHz | tuning |
-| Centre frequency F_NOM under the 5 mV tone | extracted | | 374 MHz | 232 MHz | 534 MHz | tuning (core) |
-| Highest and lowest frequency at 5 mV | schematic | 100 to 800 MHz (project) | 287 to 550 | 167 to 365 | 418 to 752 | tuning |
-| Third harmonic of the frequency at 5 mV | schematic | at most -43 dB (project) | -49.9 dB | -50.0 dB | -49.7 dB | tuning |
-| Delay from the IF input to the CCO frequency | schematic | | 0.67 ns | 0.77 ns | 0.59 ns | tuning |
-| Delay from the IF input to the CCO frequency | extracted | | 0.79 ns | 0.90 ns | 0.70 ns | tuning (core) |
-| Current of gm-stage and CCO | schematic | | 266 uA | 167 uA | 400 uA | tuning |
+| Decoded phase error after 16 windows at 28.125 deg | core extracted | at most 1.0 deg (tt) | 0.25 deg | | | conversion |
+| Decoded phase error after 16 windows at 50.625 deg | core extracted | at most 1.0 deg (tt) | 0.12 deg | | | conversion |
+| Decoded phase error after 16 windows at 73.125 deg | core extracted | at most 1.0 deg (tt), 1.5 deg | 0.27 deg | 0.62 deg | 0.17 deg | conversion |
+| Tuning gain at 5 mV | core extracted | at least 16 MHz/mV | 23.2 | 17.1 | 30.1 | tuning |
+| Tuning gain at 5 mV, core alone | core extracted | at least 16 MHz/mV | 23.2 | 17.1 | 30.1 | tuning (signoff/core.toml) |
+| Tuning gain, least of ten mismatch samples | core extracted | at least 16 MHz/mV | 22.4 | | | tuning |
+| Tuning gain at ss, 85 C, 1.08 V | core extracted | at least 16 MHz/mV (project) | | 14.0, open | | tuning |
+| Tuning gain at ff, -40 C, 1.32 V | core extracted | at most 40 MHz/mV (project) | | | 37.7 | tuning |
+| Input-referred noise at 1.17 MHz | core extracted | at most 30 nV/rtHz | 18.9 | 16.8 | 20.9 | gm_noise |
+| Bias settling after the supply ramp, 0.1 and 10 us | core extracted | at most 5 us | 0.73, 0.57 us | 1.40, 0.61 us | 0.96, 0.54 us | startup |
+| Start-up from the forced zero state | core extracted | at most 5 us (project) | 0.73 us | 1.23 us | 1.04 us | startup |
+| CCO at rest after the 0.1 us ramp | core extracted | 250 to 590 MHz (project) | 396.5 MHz | 268.9 MHz | 533.7 MHz | startup |
+| Phase margin of the ib_cco loop | core extracted | at least 45 deg | 75.1 | 67.6 | 82.0 | bias_loop |
+| Overshoot of the ib_cco loop's step | core extracted | at most 5% (project) | 0.0% | 2.0% | 0.0% | bias_loop |
+| Centre frequency F_NOM under the 5 mV tone | core extracted | | 404.9 MHz | 271.0 MHz | 554.6 MHz | tuning |
+| Highest and lowest frequency at 5 mV | core extracted | 100 to 800 MHz (project) | 289 to 520 | 185 to 356 | 404 to 705 | tuning |
+| Lowest and highest frequency at 3 sigma, ten samples | core extracted | 100 to 800 MHz (project) | 90.5 (open) to 737 | | | tuning |
+| Third harmonic of the frequency at 5 mV | core extracted | at most -43 dB (project) | -52.3 dB | -53.6 dB | -52.5 dB | tuning |
+| Delay from the IF input to the CCO frequency | core extracted | | 0.65 ns | 0.73 ns | 0.58 ns | tuning |
+| Current of gm-stage and CCO | core extracted | | 279 uA | 183 uA | 408 uA | tuning |
+| Clock rise and fall at the lowest frequency | core extracted | at most 100 ps (project) | 69, 66 ps | 88, 81 ps | 54, 56 ps | buffer |
 | Total power, logic included | | at most 2.0 mW (tt) | not measured | | | power, pending |
 
-The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 28.9 fF on ictrl and 8.2 fF on vbn. The crossings, the mismatch sweep and the remaining rows are described in doc/crossings.rst, doc/design_notes.rst and `signoff/pending`, which lists every row and part that is open with its best figure. The model, the logic's bench around the model, its reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decodes within 0.24 to 0.51 deg (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. The model, the logic's bench around the model, its reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
 
 The decoded phase is untrimmed. A 16-window conversion carries about 0.3 deg of numerical scatter from the simulator's tolerances (design note 4.4), which is taken from the margin of the phase rows.
 
@@ -66,4 +70,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit fd13100, empty HOME) took 4,835 s on 8 cores, with 27,878 CPU seconds in its child processes (user 27,696 s, system 182 s); the converter ended SIGNOFF OPEN and the drawn core SIGNOFF PASS. The sign-off run of commit 0aa98cd took about 60 minutes on 8 cores, faults included, most of it in the five conversion transients of about 30 minutes of CPU each, which run side by side, and the core's configuration runs beside it on two cores.
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit 2919e34, empty HOME) took 1,787 s on 8 cores, with 10,449 CPU seconds in its child processes (user 10,391 s, system 58 s); the converter ended SIGNOFF OPEN and the drawn core SIGNOFF PASS. Most of it is the five conversion transients, which run side by side and took 919 to 1,539 s each from start to end (the longest at ff_hot), while the core's configuration runs beside them on two cores.
