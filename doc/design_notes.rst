@@ -525,6 +525,24 @@ converter's runs beside the core's configuration on two). The fast ring takes
 the most time steps. The bench's time-out is now 90 minutes; its circuit,
 settings and rows are unchanged. CI's time with it is in README.
 
+4.6 Three-sigma rows in the sweep tables
+----------------------------------------
+
+The first run of make mismatch ended without its table: signoff writes a
+three-sigma row as two values at "CORNER, 3sigma of N samples", and
+tools/values_table.py read "ss_cold," as a corner and refused it. The script
+now reads the pair as the row's two ends, mean minus and mean plus three
+sigma, and refuses a pair with one value or an unknown corner (tests in
+tests/test_values_table.py).
+
+4.7 Device names in the control language
+----------------------------------------
+
+The first headroom deck read no margin at all: ngspice took "$dev.nsg13_lv_nmos"
+as one variable name, printed an error for each device and went on to a
+margin of 1000 mV. The deck now pastes the name from two variables, and a
+device whose margin cannot be read ends the run with an error.
+
 5 Layout
 ========
 

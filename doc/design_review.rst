@@ -192,16 +192,19 @@ in signoff/pending until then.
      - K_VCO was 15.62 MHz/mV at ss, 85 C, 1.08 V.
      - fails tuning_gain at a crossing
      - Wider pair with less degeneration, fold drawn as unit devices.
-     - Project rows tuning_gain_slow_hot (at least 16) and
-       tuning_gain_max_fast_cold (at most 40, open).
+     - Project rows tuning_gain_slow_hot (at least 16; 14.00 MHz/mV on the
+       extracted core, open) and tuning_gain_max_fast_cold (at most 40; 37.71,
+       met), both in CI; make crossings (doc/crossings.rst).
    * - C8
      - F_NOM sigma of 67 MHz at tt and about 155 MHz at ff_hot.
      - stall or overspeed under mismatch
      - Fold as eight unit devices a side, sink chain at twice the length, two
-       units for the vbn copies. The sigma stayed near 65 MHz at tt (design
-       note 2.16), and the trim from the fnom readout is not built.
+       units for the vbn copies. The sigma stayed near 60 MHz at tt on the
+       extracted core (make mismatch, design note 2.16), and the trim from the
+       fnom readout is not built.
      - Project rows cco_fmax_mismatch and cco_fmin_mismatch (3 sigma, ten
-       samples at tt); make mismatch; open in signoff/pending.
+       samples at tt); make mismatch, 20 samples at three corners
+       (doc/mismatch_table.rst); open in signoff/pending.
    * - C9
      - The planted start-up fault was missed, because the supply ramp starts
        the bias.
@@ -219,8 +222,9 @@ in signoff/pending until then.
      - Tails and reference on 4 um fingers at L = 0.5 um, ratio 10 (design
        note 2.14). The starving devices of the switching ring stay open
        (design note 2.17).
-     - Operating-point runs at every corner and crossing (design note 2.14);
-       open in signoff/pending.
+     - make headroom (benches/headroom.sp) at the three corners and six
+       crossings (doc/crossings.rst); the tail keeps 44.4 mV at ss_cold_rfast
+       (design note 2.18); open in signoff/pending.
    * - C12
      - No wire loads on the gm-stage and CCO, the buffer bench driven by an
        ideal pulse, the CCO under-loaded in two benches.
