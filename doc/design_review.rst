@@ -1,6 +1,6 @@
-===================
+====================
 kimpad design review
-===================
+====================
 
 1 Review of the plan
 ====================
