@@ -645,3 +645,32 @@ took 1,045 to 1,058 s of CPU for each of the three phases, within the 692 to
 1,159 s that the schematic took in CI, and decoded 28.034, 50.647 and
 73.477 deg, errors of 0.091, 0.022 and 0.352 deg against the 1.0 deg of
 phase16_typical. The run time stays open against the aim of 480 s (note 4.4).
+
+5.11 Control-path delay of the two extracted netlists
+-----------------------------------------------------
+
+The tuning bench at tt read a control-path delay of 0.6525 ns on the merged
+extraction (signoff sim of signoff/kimpad.toml) and 0.7668 ns on Magic's
+finger-by-finger extraction (signoff sim of signoff/core.toml), while K_VCO
+agreed to five digits (23.196 MHz/mV). Both waveforms give the same delay within
+2 ps whichever IF period is fitted, so the fit is not the cause. An AC run of
+both netlists at the operating point put the same 0.05 deg (0.119 ns) between
+their phases of ictrl at 1.17 MHz, and swapping only the input pair's 32
+fingers for the two merged devices moved the finger-by-finger netlist onto the
+merged one. The kit's model sets the outer fringe capacitance of a transistor
+as cfrw = 2e-16/ng for the NMOS (1e-16/ng for the PMOS), so it expects a
+multi-finger transistor as one instance with its finger count. A finger
+extracted as its own instance with ng = 1 carries the fringe of a whole
+single-finger device. On one 64/0.35 um input device biased as in the core, an
+AC run read 146.2 fF of gate capacitance and 56.1 fF from gate to drain with
+ng = 16, against 170.1 and 68.2 fF for 16 separate fingers. The extra 24 fF on
+each input and 12 fF from the input pair onto ictrl make the 0.117 ns. The
+merged extraction, which gives the model each device with its ng, is the one
+the kit's model is written for, so its delay is taken. The merge step needs no
+repair. The AC runs were scratch decks outside the project.
+
+The tuning bench on the merged extraction reads 0.6525, 0.7309 and 0.5823 ns at
+tt, ss_cold and ff_hot (signoff sim of the tuning bench at each corner). Their
+mean, 0.6552 ns or 0.276 deg of the IF, is the decoder's constant correction,
+1608 units of 2^-21 turn (DELAY in the RTL and the model). Halving the tuning
+bench's step limit to 20 ps moved the delay at tt by 3 ps.
