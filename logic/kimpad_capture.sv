@@ -2,8 +2,10 @@
 // kimpad_capture.sv   CCO-domain synchronizer, counter and snapshot
 // ---------------------------------------------------------------------------
 
-module kimpad_capture (
-  input  logic       clk_cco,
+module kimpad_capture #(
+  parameter logic [9:0] RESET_COUNT = 10'd512
+) (
+  input  logic       clk,
   input  logic       rst_n,
   input  logic       count_clear,
   input  logic [1:0] quarter,
@@ -22,7 +24,7 @@ module kimpad_capture (
   // ==========================================================================
 
   kimpad_reset_sync #(.STAGES(2)) u_reset (
-    .clk        (clk_cco),
+    .clk        (clk),
     .rst_n      (rst_n),
     .rst_sync_n (cco_rst_n)
   );
@@ -31,7 +33,7 @@ module kimpad_capture (
   // first count lands on the same edge as the first quarter boundary.
   assign clear_async_n = rst_n & ~count_clear;
 
-  always_ff @(posedge clk_cco or negedge clear_async_n)
+  always_ff @(posedge clk or negedge clear_async_n)
     if (!clear_async_n) release_n <= '0;
     else                release_n <= {release_n[1:0], 1'b1};
 
@@ -39,7 +41,7 @@ module kimpad_capture (
   // Quarter index synchronizer
   // ==========================================================================
 
-  always_ff @(posedge clk_cco or negedge cco_rst_n)
+  always_ff @(posedge clk or negedge cco_rst_n)
     if (!cco_rst_n) begin
       sync1 <= '0;
       sync2 <= '0;
@@ -55,8 +57,8 @@ module kimpad_capture (
   // ==========================================================================
 
   // Quarters 0 and 1 (Gray 00, 01) count up, quarters 2 and 3 count down.
-  kimpad_counter u_counter (
-    .clk        (clk_cco),
+  kimpad_counter #(.RESET_COUNT(RESET_COUNT)) u_counter (
+    .clk        (clk),
     .clear_n    (release_n[2]),
     .arm_n      (release_n[1]),
     .early_down (sync2[1]),
@@ -70,7 +72,7 @@ module kimpad_capture (
 
   // The snapshot takes the count after this edge, so each quarter holds
   // exactly the edges counted in its own direction.
-  always_ff @(posedge clk_cco or negedge cco_rst_n)
+  always_ff @(posedge clk or negedge cco_rst_n)
     if (!cco_rst_n) begin
       snapshot <= '0;
       ready    <= 1'b0;

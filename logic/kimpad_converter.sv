@@ -11,40 +11,57 @@ module kimpad_converter #(
   input  logic        start,
   output logic [16:0] phase,
   output logic [2:0]  code,
+  output logic [1:0]  quarter,
   output logic        done,
   output logic        overrange,
-  output logic [9:0]  fnom
+  output logic        busy,
+  output logic        miscount,
+  output logic [10:0] fnom
 );
 
   localparam int SUM_BITS      = 13 + $clog2(WINDOWS);
   localparam int CODE_SUM_BITS = 4 + $clog2(WINDOWS);
+  localparam int LOG_WINDOWS   = $clog2(WINDOWS);
 
   logic                       ref_rst_n;
   logic                       begin_conversion;
-  logic [1:0]                 quarter;
   logic                       count_clear;
   logic                       window_end;
   logic [3:0]                 code_pair;
+  logic [3:0]                 code_step;
   logic                       code_load;
   logic [2:0]                 code_value;
-  logic [9:0]                 snapshot;
-  logic                       ready;
+  logic [9:0]                 snapshot_rise, snapshot_fall;
+  logic                       ready_rise, ready_fall;
   logic                       complete;
   logic                       finished;
-  logic signed [SUM_BITS-1:0] sum_i, sum_q, sum_p;
+  logic signed [SUM_BITS-1:0] sum_q, position;
+  logic signed [SUM_BITS-LOG_WINDOWS-1:0] frequency;
+  logic [9:0]                 origin;
   logic [CODE_SUM_BITS-1:0]   sum_code;
 
   // ==========================================================================
   // CCO domain
   // ==========================================================================
 
-  kimpad_capture u_capture (
-    .clk_cco     (clk_cco),
+  // Both CCO edges are counted, each by its own path of equal depth. The
+  // falling path runs on the inverted clock and starts from zero.
+  kimpad_capture #(.RESET_COUNT(10'd512)) u_capture_rise (
+    .clk         (clk_cco),
     .rst_n       (rst_n),
     .count_clear (count_clear),
     .quarter     (quarter),
-    .snapshot    (snapshot),
-    .ready       (ready)
+    .snapshot    (snapshot_rise),
+    .ready       (ready_rise)
+  );
+
+  kimpad_capture #(.RESET_COUNT(10'd0)) u_capture_fall (
+    .clk         (~clk_cco),
+    .rst_n       (rst_n),
+    .count_clear (count_clear),
+    .quarter     (quarter),
+    .snapshot    (snapshot_fall),
+    .ready       (ready_fall)
   );
 
   // ==========================================================================
@@ -69,7 +86,10 @@ module kimpad_converter #(
     .count_clear      (count_clear),
     .code             (code),
     .window_end       (window_end),
-    .code_pair        (code_pair)
+    .code_pair        (code_pair),
+    .code_step        (code_step),
+    .complete         (complete),
+    .busy             (busy)
   );
 
   kimpad_decimator #(
@@ -80,18 +100,23 @@ module kimpad_converter #(
     .clk_ref          (clk_ref),
     .rst_n            (ref_rst_n),
     .begin_conversion (begin_conversion),
-    .ready            (ready),
-    .snapshot         (snapshot),
+    .complete         (complete),
+    .ready_rise       (ready_rise),
+    .snapshot_rise    (snapshot_rise),
+    .ready_fall       (ready_fall),
+    .snapshot_fall    (snapshot_fall),
     .window_end       (window_end),
     .code_pair        (code_pair),
+    .code_step        (code_step),
     .code_load        (code_load),
     .code_value       (code_value),
-    .complete         (complete),
-    .sum_i            (sum_i),
     .sum_q            (sum_q),
-    .sum_p            (sum_p),
+    .frequency        (frequency),
+    .position         (position),
+    .origin           (origin),
     .sum_code         (sum_code),
-    .overrange        (overrange)
+    .overrange        (overrange),
+    .miscount         (miscount)
   );
 
   kimpad_decoder #(
@@ -103,9 +128,10 @@ module kimpad_converter #(
     .rst_n            (ref_rst_n),
     .begin_conversion (begin_conversion),
     .complete         (complete),
-    .sum_i            (sum_i),
     .sum_q            (sum_q),
-    .sum_p            (sum_p),
+    .frequency        (frequency),
+    .position         (position),
+    .origin           (origin),
     .sum_code         (sum_code),
     .phase            (phase),
     .fnom             (fnom),

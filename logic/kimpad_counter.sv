@@ -2,7 +2,9 @@
 // kimpad_counter.sv   Split 10-bit up/down counter on clk_cco
 // ---------------------------------------------------------------------------
 
-module kimpad_counter (
+module kimpad_counter #(
+  parameter logic [9:0] RESET_COUNT = 10'd512
+) (
   input  logic       clk,
   input  logic       clear_n,
   input  logic       arm_n,
@@ -29,7 +31,7 @@ module kimpad_counter (
                   :            low + 1'b1;
 
   always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) low <= '0;
+    if (!clear_n) low <= RESET_COUNT[LOW_BITS-1:0];
     else          low <= low_next;
 
   // ==========================================================================
@@ -49,7 +51,7 @@ module kimpad_counter (
                    :         high + 1'b1;
 
   always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) high <= HIGH_BITS'(1) << (HIGH_BITS - 1);
+    if (!clear_n) high <= RESET_COUNT[9:LOW_BITS];
     else          high <= high_next;
 
   assign count_next = {high_next, low_next};

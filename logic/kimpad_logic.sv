@@ -8,14 +8,17 @@ module kimpad_logic #(
   parameter int WINDOWS = 16
 ) (
   input  logic [3:0]  pins_in,
-  output logic [31:0] pins_out
+  output logic [36:0] pins_out
 );
 
   logic [16:0] phase;
   logic [2:0]  code;
+  logic [1:0]  quarter;
   logic        done;
   logic        overrange;
-  logic [9:0]  fnom;
+  logic        busy;
+  logic        miscount;
+  logic [10:0] fnom;
 
   kimpad_converter #(.WINDOWS(WINDOWS)) u_converter (
     .clk_cco   (pins_in[3]),
@@ -24,11 +27,14 @@ module kimpad_logic #(
     .start     (pins_in[0]),
     .phase     (phase),
     .code      (code),
+    .quarter   (quarter),
     .done      (done),
     .overrange (overrange),
+    .busy      (busy),
+    .miscount  (miscount),
     .fnom      (fnom)
   );
 
-  assign pins_out = {phase, code, done, overrange, fnom};
+  assign pins_out = {phase, code, quarter, done, overrange, busy, miscount, fnom};
 
 endmodule

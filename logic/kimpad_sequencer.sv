@@ -16,19 +16,24 @@ module kimpad_sequencer #(
   output logic       count_clear,
   output logic [2:0] code,
   output logic       window_end,
-  output logic [3:0] code_pair
+  output logic [3:0] code_pair,
+  output logic [3:0] code_step,
+  output logic       complete,
+  output logic       busy
 );
 
   localparam int         WINDOW_BITS = $clog2(WINDOWS + 1);
   localparam logic [2:0] CODE_RESET  = 3'd4;
   localparam logic [4:0] LAST_TICK   = 5'd31;
   localparam int         CODE_LOCK   = 10;
+  localparam logic [4:0] DRAIN_TICKS = 5'd20;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
     ARM,
     RUN,
-    DRAIN
+    DRAIN,
+    DECODE
   } state_t;
 
   state_t                   state;
@@ -40,6 +45,7 @@ module kimpad_sequencer #(
   logic [5:0]               elapsed;
   logic [WINDOW_BITS-1:0]   window;
   logic [2:0]               code_next;
+  logic [4:0]               drain;
   logic                     rise0, rise1, fall0, fall1;
 
   logic signed [6:0]        delta;
@@ -68,9 +74,13 @@ module kimpad_sequencer #(
       pending    <= 1'b0;
     end else begin
       start_sync <= {start_sync[1:0], start};
-      if (state != IDLE || frame_end) pending <= 1'b0;
-      else if (start_rise)            pending <= 1'b1;
+      if (state == IDLE && frame_end) pending <= 1'b0;
+      else if (start_rise)             pending <= 1'b1;
     end
+
+  // A request during a conversion is held in pending, so busy covers it
+  // until the conversion that it starts has finished.
+  assign busy = pending || (state != IDLE && !finished);
 
   // ==========================================================================
   // Stretched quarter boundaries
@@ -105,11 +115,15 @@ module kimpad_sequencer #(
       begin_conversion <= 1'b0;
       window_end       <= 1'b0;
       code_pair        <= '0;
+      code_step        <= '0;
+      complete         <= 1'b0;
+      drain            <= '0;
       rise0            <= 1'b0;
       rise1            <= 1'b0;
     end else begin
       begin_conversion <= 1'b0;
       window_end       <= 1'b0;
+      complete         <= 1'b0;
 
       case (state)
         // Arming moves the index from 00 to 01, an up quarter, so that B0
@@ -150,13 +164,26 @@ module kimpad_sequencer #(
             elapsed    <= '0;
             window_end <= 1'b1;
             code_pair  <= {1'b0, code} + {1'b0, code_next};
+            code_step  <= 4'(delta);
             code       <= code_next;
             window     <= window + 1'b1;
+            drain      <= '0;
             if (window == WINDOW_BITS'(WINDOWS - 1)) state <= DRAIN;
           end
         end
 
-        DRAIN:
+        // The conversion ends on its own window count. The wait covers the
+        // last snapshot pair and the stretch product after it with the CCO
+        // down to about 30 MHz.
+        DRAIN: begin
+          drain <= drain + 1'b1;
+          if (drain == DRAIN_TICKS - 1'b1) begin
+            state    <= DECODE;
+            complete <= 1'b1;
+          end
+        end
+
+        DECODE:
           if (finished) state <= IDLE;
 
         default:

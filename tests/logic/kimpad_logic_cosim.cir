@@ -28,18 +28,21 @@ ain [clk_cco clk_ref rst_n start] [clk_cco_d clk_ref_d rst_n_d start_d] bridge_i
 
 alogic [clk_cco_d clk_ref_d rst_n_d start_d]
 + [p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
-+  c2 c1 c0 done_d over_d f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] logic
++  c2 c1 c0 g1 g0 done_d over_d busy_d miss_d
++  f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] logic
 
 aout [p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
-+     c2 c1 c0 done_d over_d f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
++     c2 c1 c0 g1 g0 done_d over_d busy_d miss_d
++     f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
 +    [q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+     code2 code1 code0 done over fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0] bridge_out
++     code2 code1 code0 quarter1 quarter0 done over busy miss
++     fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0] bridge_out
 
 .control
 set num_threads=1
-save done over code2 code1 code0 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5
-+ q4 q3 q2 q1 q0 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
-tran 0.5n 16.5u
+save done over busy miss code2 code1 code0 q16 q15 q14 q13 q12 q11 q10 q9 q8
++ q7 q6 q5 q4 q3 q2 q1 q0 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
+tran 0.5n 17.5u
 meas tran done_at when v(done)=0.6 rise=1
 let last = length(time) - 1
 let word = 0
@@ -49,20 +52,22 @@ foreach bit q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
   let weight = weight / 2
 end
 let fnom = 0
-let weight = 512
-foreach bit fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
+let weight = 1024
+foreach bit fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
   let fnom = fnom + weight * (v($bit)[last] gt 0.6)
   let weight = weight / 2
 end
 let code = 4 * (v(code2)[last] gt 0.6) + 2 * (v(code1)[last] gt 0.6) + (v(code0)[last] gt 0.6)
 let final_done = v(done)[last] gt 0.6
 let final_over = v(over)[last] gt 0.6
+let final_busy = v(busy)[last] gt 0.6
+let final_miss = v(miss)[last] gt 0.6
 let after = time ge done_at + 1e-9
 let moved = 0
 foreach bit q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
   let moved = moved + vecmax(abs(v($bit) - v($bit)[last]) * after)
 end
-print done_at final_done final_over word code fnom moved
+print done_at final_done final_over final_busy final_miss word code fnom moved
 quit
 .endc
 

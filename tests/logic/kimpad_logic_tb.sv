@@ -4,11 +4,13 @@
 
 module kimpad_logic_tb (
   input  logic [3:0]  short_pins_in,
-  output logic [31:0] short_pins_out,
+  output logic [36:0] short_pins_out,
   input  logic [3:0]  long_pins_in,
-  output logic [31:0] long_pins_out,
+  output logic [36:0] long_pins_out,
   input  logic [4:0]  counter_in,
-  output logic [9:0]  counter_next
+  output logic [9:0]  counter_next,
+  input  logic [4:0]  capture_in,
+  output logic [10:0] capture_out
 );
 
   kimpad_logic #(.WINDOWS(16)) u_short (
@@ -29,6 +31,16 @@ module kimpad_logic_tb (
     .early_down (counter_in[1]),
     .down       (counter_in[0]),
     .count_next (counter_next)
+  );
+
+  // capture_in = {clk, rst_n, count_clear, quarter}, capture_out = {ready, snapshot}
+  kimpad_capture u_capture (
+    .clk         (capture_in[4]),
+    .rst_n       (capture_in[3]),
+    .count_clear (capture_in[2]),
+    .quarter     (capture_in[1:0]),
+    .snapshot    (capture_out[9:0]),
+    .ready       (capture_out[10])
   );
 
 endmodule
