@@ -2,13 +2,16 @@
 // kimpad_logic.sv   Vector-port top for d_cosim and synthesis
 // ---------------------------------------------------------------------------
 
-// The d_cosim shim built by vlnggen reorders ports, so the top carries one
-// input and one output vector. Index 0 of each d_cosim pin list is the MSB.
+// The d_cosim shim built by vlnggen sets each bit with an int shift, so no
+// vector may be wider than 32 bits, and it lists ports in Verilator's order,
+// the 8-bit pins_status ahead of the 32-bit pins_out. Index 0 of each d_cosim
+// pin list is the MSB.
 module kimpad_logic #(
   parameter int WINDOWS = 16
 ) (
   input  logic [3:0]  pins_in,
-  output logic [36:0] pins_out
+  output logic [31:0] pins_out,
+  output logic [4:0]  pins_status
 );
 
   logic [16:0] phase;
@@ -35,6 +38,7 @@ module kimpad_logic #(
     .fnom      (fnom)
   );
 
-  assign pins_out = {phase, code, quarter, done, overrange, busy, miscount, fnom};
+  assign pins_out    = {phase, code, fnom, done};
+  assign pins_status = {quarter, overrange, busy, miscount};
 
 endmodule

@@ -59,7 +59,7 @@ def test_cosim_deck(built):
     print(result.stdout[-2000:])
     values = deck_values(result.stdout)
     for name in ("done_at", "final_done", "final_over", "final_busy", "final_miss",
-                 "code", "fnom", "moved"):
+                 "code", "fnom", "moved", "boundaries"):
         assert name in values, f"{name} missing from the deck output"
 
     # 16 windows of 32 ticks, arming, drain and decoding after a start at 310 ns
@@ -73,6 +73,10 @@ def test_cosim_deck(built):
     # 400 MHz reads 341.9 LSB of F_IN; the code stays near 4
     assert abs(values["fnom"] - 342) <= 1
     assert values["code"] in (3, 4)
+
+    # the four boundaries of each of the 16 windows reach the quarter pins,
+    # which d_cosim lists ahead of the word pins
+    assert values["boundaries"] >= 64
 
 
 def test_deck_values_garbled():

@@ -26,21 +26,22 @@ vstart start   0 pwl(0 0 310n 0 310.01n 1.2 400n 1.2 400.01n 0)
 
 ain [clk_cco clk_ref rst_n start] [clk_cco_d clk_ref_d rst_n_d start_d] bridge_in
 
+* pins_status comes ahead of pins_out in the output list.
 alogic [clk_cco_d clk_ref_d rst_n_d start_d]
-+ [p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
-+  c2 c1 c0 g1 g0 done_d over_d busy_d miss_d
-+  f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] logic
++ [g1 g0 over_d busy_d miss_d
++  p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++  c2 c1 c0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 done_d] logic
 
-aout [p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
-+     c2 c1 c0 g1 g0 done_d over_d busy_d miss_d
-+     f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
-+    [q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+     code2 code1 code0 quarter1 quarter0 done over busy miss
-+     fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0] bridge_out
+aout [g1 g0 over_d busy_d miss_d
++     p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++     c2 c1 c0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 done_d]
++    [quarter1 quarter0 over busy miss
++     q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++     code2 code1 code0 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 done] bridge_out
 
 .control
 set num_threads=1
-save done over busy miss code2 code1 code0 q16 q15 q14 q13 q12 q11 q10 q9 q8
+save quarter1 quarter0 done over busy miss code2 code1 code0 q16 q15 q14 q13 q12 q11 q10 q9 q8
 + q7 q6 q5 q4 q3 q2 q1 q0 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 tran 0.5n 17.5u
 meas tran done_at when v(done)=0.6 rise=1
@@ -67,7 +68,14 @@ let moved = 0
 foreach bit q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
   let moved = moved + vecmax(abs(v($bit) - v($bit)[last]) * after)
 end
-print done_at final_done final_over final_busy final_miss word code fnom moved
+let before = last - 1
+let later1 = v(quarter1)[1,$&last]
+let early1 = v(quarter1)[0,$&before]
+let later0 = v(quarter0)[1,$&last]
+let early0 = v(quarter0)[0,$&before]
+let steps = (abs(later1 - early1) gt 0.6) + (abs(later0 - early0) gt 0.6)
+let boundaries = mean(steps) * length(steps)
+print done_at final_done final_over final_busy final_miss word code fnom moved boundaries
 quit
 .endc
 

@@ -13,15 +13,26 @@ module kimpad_logic_tb (
   output logic [10:0] capture_out
 );
 
+  logic [31:0] short_out, long_out;
+  logic [4:0]  short_status, long_status;
+
   kimpad_logic #(.WINDOWS(16)) u_short (
-    .pins_in  (short_pins_in),
-    .pins_out (short_pins_out)
+    .pins_in     (short_pins_in),
+    .pins_out    (short_out),
+    .pins_status (short_status)
   );
 
   kimpad_logic #(.WINDOWS(1024)) u_long (
-    .pins_in  (long_pins_in),
-    .pins_out (long_pins_out)
+    .pins_in     (long_pins_in),
+    .pins_out    (long_out),
+    .pins_status (long_status)
   );
+
+  // {phase, code, quarter, done, overrange, busy, miscount, fnom}
+  assign short_pins_out = {short_out[31:12], short_status[4:3], short_out[0],
+                           short_status[2:0], short_out[11:1]};
+  assign long_pins_out  = {long_out[31:12], long_status[4:3], long_out[0],
+                           long_status[2:0], long_out[11:1]};
 
   // counter_in = {clk, clear_n, arm_n, early_down, down}
   kimpad_counter u_counter (
