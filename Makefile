@@ -42,8 +42,10 @@ build/logic/kimpad_logic_tb: $(LOGIC_SOURCES) $(LOGIC_TB_SOURCES)
 	  --Mdir build/logic/tb -o ../kimpad_logic_tb -MAKEFLAGS OPT_FAST=-O2 \
 	  $(LOGIC_SOURCES) $(LOGIC_TB_SOURCES)
 
+# The bench replays CCO edges from the model into the RTL and compares
+# every word with model.logic.
 test-logic: build/logic/kimpad_logic_tb build/logic/kimpad_logic.so
-	build/logic/kimpad_logic_tb
+	$(PYTHON) tests/logic/logic_bench.py --no-build
 	$(NGSPICE) -b tests/logic/kimpad_logic_cosim.cir
 
 # ---------------------------------------------------------------- layout
@@ -155,6 +157,14 @@ mismatch: all
 	$(PYTHON) tools/values_table.py build/mismatch/spec/values.csv \
 	  "Tuning rows over 20 mismatch samples (extracted core, make mismatch)" ss_cold tt ff_hot \
 	  > doc/mismatch_table.rst && exit $$status
+
+# Model sweep of the counter rounding over F_NOM at 16 windows, both edges and
+# the rising edge alone, with the range and settling checks of both edges.
+.PHONY: rounding-sweep
+rounding-sweep:
+	mkdir -p build
+	$(PYTHON) -m model.rounding_sweep > build/rounding_sweep.rst
+	mv build/rounding_sweep.rst doc/rounding_sweep.rst
 
 clean:
 	rm -rf build

@@ -4,21 +4,23 @@ kimpad conversion, 16 windows on transistors with the logic in d_cosim
 * ------------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- settings
-.param phase_deg = 73.125
-.param f_if      = 1.17meg
-.param t_ref     = {1/(32*f_if)}
-.param t_edge    = 100p
-.param td_ref    = 0.1u
+.param phase_deg  = 73.125
+.param f_if       = 1.17meg
+.param t_ref      = {1/(32*f_if)}
+.param t_edge     = 100p
+.param td_ref     = 0.1u
 * Tick 0 starts on the second rising clk_ref edge after rst_n rises.
 .param frame_edge = 47
-.param t_frame   = {td_ref + t_edge/2 + frame_edge*t_ref}
-.param v_if      = 2.5m
-.param v_cm      = 0.6
-.param en_if     = 20n
-.param dt_noise  = 1n
-.param t_rst     = {td_ref + 45.5*t_ref}
-.param t_start   = {td_ref + 47.5*t_ref}
-.param t_stop    = 17.4u
+.param t_frame    = {td_ref + t_edge/2 + frame_edge*t_ref}
+.param v_if       = 2.5m
+.param v_cm       = 0.6
+.param en_if      = 20n
+.param dt_noise   = 1n
+.param noise_seed = 1
+.param t_rst      = {td_ref + (frame_edge - 1.5)*t_ref}
+.param t_start    = {td_ref + (frame_edge + 0.5)*t_ref}
+.param t_step     = 70p
+.param t_stop     = 18u
 
 * IF phase: inp - inn = 2*v_if*cos(2*pi*f_if*(t - t_frame) - phase)
 .param if_deg = {90 - phase_deg - 360*f_if*t_frame}
@@ -37,10 +39,13 @@ xbuffer vdd 0 cco clk_cco ib_buf kimpad_buffer
 cclock clk_cco 0 90f
 
 * ---------------------------------------------------------------- IF source
-* Seeded noise at the input, density from the gm_noise bench at tt
+* Seeded noise at the input, density from the gm_noise bench at tt. The noise
+* starts at tick 0 of the frame that takes the start request, one frame ahead
+* of the conversion, so the draw that the conversion sees stays the same when
+* the power-up is made longer or shorter.
 vifp ifp_source 0 sin({v_cm} {v_if} {f_if} 0 0 {if_deg})
 vifn ifn_source 0 sin({v_cm} {v_if} {f_if} 0 0 {if_deg + 180})
-vnoise ifp_noisy ifp_source dc 0 trrandom(2 {dt_noise} 0 {en_if/sqrt(2*dt_noise)})
+vnoise ifp_noisy ifp_source dc 0 trrandom(2 {dt_noise} {t_frame} {en_if/sqrt(2*dt_noise)} 0)
 rifp ifp_noisy inp 500
 rifn ifn_source inn 500
 
@@ -61,67 +66,100 @@ cstart start 0 5f
 .model logic d_cosim simulation = "$ROOT/build/logic/kimpad_logic.so"
 
 abridge_in [clk_cco clk_ref rst_n start] [d_clk_cco d_clk_ref d_rst_n d_start] bridge_in
+* The 5-bit status vector comes ahead of the 32-bit word vector.
 alogic [d_clk_cco d_clk_ref d_rst_n d_start]
-+ [d_ph16 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
-+  d_code2 d_code1 d_code0 d_done d_over
-+  d_fn9 d_fn8 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0] logic
++ [d_q1 d_q0 d_over d_busy d_miss
++  d_ph16 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
++  d_code2 d_code1 d_code0 d_fn10 d_fn9 d_fn8 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0 d_done] logic
 abridge_out
-+ [d_ph16 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
-+  d_code2 d_code1 d_code0 d_done d_over
-+  d_fn9 d_fn8 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0]
-+ [ph16 ph15 ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
-+  code2 code1 code0 done over
-+  fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0] bridge_out
++ [d_q1 d_q0 d_over d_busy d_miss
++  d_ph16 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
++  d_code2 d_code1 d_code0 d_fn10 d_fn9 d_fn8 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0 d_done]
++ [q1 q0 over busy miss
++  ph16 ph15 ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++  code2 code1 code0 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 done] bridge_out
 
 * ---------------------------------------------------------------- run
-.tran 50p {t_stop}
-.save v(done) v(over) v(code2) v(code1) v(code0) v(cco) v(clk_cco)
-+ v(ph16) v(ph15) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8)
-+ v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
-+ v(fn9) v(fn8) v(fn7) v(fn6) v(fn5) v(fn4) v(fn3) v(fn2) v(fn1) v(fn0)
-
 .csparam wanted_deg = {phase_deg}
-.csparam f_if_hz = {f_if}
+.csparam f_if_hz    = {f_if}
+.csparam seed       = {noise_seed}
+.csparam tran_step  = {t_step}
+.csparam tran_stop  = {t_stop}
 
 .control
 set num_threads = 1
-run
 
-* ---------------------------------------------------------------- decoded word
-meas tran t_done when v(done) = 0.5 rise = 1
-if t_done < 1n
+* Conversion-only settings, over the configuration's gear integration. The
+* XSPICE devices make ngspice force trtol to 1, which xtrtol=7 undoes.
+option method=trap xtrtol=7
+
+* A noise_seed above 1 takes a later record of the seeded stream: the draws
+* of the records before it are taken and dropped. setseed cannot be used,
+* because the sign-off sets the seed of a deck's sample itself.
+let skipped = (seed - 1) * 100000
+if skipped > 0
+  let dropped = sgauss(vector(skipped))
+  unlet dropped
+end
+
+save v(clk_cco) v(clk_ref) v(q1) v(q0) v(done) v(over) v(busy) v(miss)
++ v(ph16) v(ph15) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8)
++ v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
++ v(fn10) v(fn9) v(fn8) v(fn7) v(fn6) v(fn5) v(fn4) v(fn3) v(fn2) v(fn1) v(fn0)
+
+* The run pauses when done rises and goes on for 20 ns, so that every output
+* bit has settled, instead of running to t_stop.
+stop when v(done) > 0.5
+tran $&tran_step $&tran_stop
+let last = length(time) - 1
+if v(done)[last] < 0.5
   echo "error: done never rose"
   quit 1
 end
+meas tran t_done when v(done) = 0.5 rise = 1
 let t_read = t_done + 20n
+delete all
+stop when time > $&t_read
+resume
+let last = length(time) - 1
+
+* ---------------------------------------------------------------- decoded word
 let phase_word = 0
 let weight = 1
 foreach bit ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
-  meas tran level find v($bit) at = $&t_read
-  let phase_word = phase_word + weight * (level gt 0.5)
+  let phase_word = phase_word + weight * (v($bit)[last] gt 0.5)
   let weight = 2 * weight
 end
 let fnom_word = 0
 let weight = 1
-foreach bit fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9
-  meas tran level find v($bit) at = $&t_read
-  let fnom_word = fnom_word + weight * (level gt 0.5)
+foreach bit fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10
+  let fnom_word = fnom_word + weight * (v($bit)[last] gt 0.5)
   let weight = 2 * weight
 end
-meas tran over_level find v(over) at = $&t_read
+let over_level = v(over)[last] gt 0.5
+let busy_level = v(busy)[last] gt 0.5
+let miss_level = v(miss)[last] gt 0.5
 
 let decoded = phase_word * 360 / 131072
 let wanted = wanted_deg
 let error = decoded - wanted
 let error = error - 360 * floor((error + 180) / 360)
 let error = abs(error)
-let fnom = fnom_word * f_if_hz / 2 / 1e6
+let fnom = fnom_word * f_if_hz / 1e6
+let done_us = t_done * 1e6
 echo "input_deg = $&wanted"
 echo "decoded_deg = $&decoded"
 echo "phase_error_deg = $&error"
 echo "fnom_mhz = $&fnom"
 echo "overrange = $&over_level"
-let done_us = t_done * 1e6
+echo "busy = $&busy_level"
+echo "miscount = $&miss_level"
 echo "done_us = $&done_us"
+
+* ---------------------------------------------------------------- waves for the unrounded phase
+set wr_singlescale
+set wr_vecnames
+wrdata conversion_wave.txt v(clk_cco) v(clk_ref) v(q1) v(q0)
+rusage time tranpoints
 .endc
 .end
