@@ -1,9 +1,7 @@
 # ------------------------------------------------------------------------------
 # bench.py  --  model bench: block runs, resolution, transistor gap
 # ------------------------------------------------------------------------------
-"""python3 -m model.bench, the command of the model bench. It runs the tuning and gm_noise
-decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the tuning deck again for
-MISMATCH_SEEDS, the model, and one transistor conversion beside the model's own."""
+"""python3 -m model.bench is the command of the model bench in signoff/kimpad.toml."""
 
 import math
 import os
@@ -39,6 +37,11 @@ NOISE_SEED         = 1
 NOISE_STEP         = 1e-9
 RUN_LIMIT          = 24e-6       # s, the conversion deck stops at done
 EDGES              = 2
+
+# The counter counts the buffered clock, which lags the ring's tap by about
+# 0.22 ns at tt, so the model's delay is measured on clk.
+CLOCK_WAVE = (("save v(cco_out) v(srcp)", "save v(cco_out) v(clk) v(srcp)"),
+              ("wrdata tuning_wave.txt v(cco_out)", "wrdata tuning_wave.txt v(clk)"))
 
 # Mismatch samples run one IF period of settling, which moves F_NOM and
 # K_VCO by less than 0.01% against the deck's two.
@@ -140,8 +143,8 @@ def third_harmonic_deg(time, out, settle_periods):
 
 
 def tuning(folder, header, netlist, short=False):
-    """Tuning figures of the deck, or of a run with one IF period of settling."""
-    changes = SHORT_TUNING if short else ()
+    """Tuning figures on clk, from the deck or a run with one IF period of settling."""
+    changes = CLOCK_WAVE + (SHORT_TUNING if short else ())
     settle_periods = 1 if short else tuning_post.SETTLE_PERIODS
     run_ngspice(deck_text("benches/tuning.sp", header, netlist, changes), folder)
     try:

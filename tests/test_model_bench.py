@@ -41,12 +41,13 @@ def test_mismatch_header_without_sections_fails():
 
 def test_deck_takes_the_corner_cells():
     text = bench.deck_text("benches/tuning.sp", "/corner/header.spice", "/corner/cells.spice",
-                           bench.SHORT_TUNING)
+                           bench.CLOCK_WAVE + bench.SHORT_TUNING)
     lines = text.splitlines()
     assert lines[0].startswith("kimpad tuning")
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
     assert not any(line.startswith(".include analog/") for line in lines)
     assert "tran 20p 1.71u 0 40p" in text and "from=0.855u to=1.71u" in text
+    assert "wrdata tuning_wave.txt v(clk) v(srcp)-v(srcn)" in text
 
 
 def test_deck_change_that_does_not_match_fails():
