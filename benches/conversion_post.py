@@ -10,12 +10,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.logic import ANGLE_BITS, DELAY  # noqa: E402
+
 WAVE_FILE = "conversion_wave.txt"
 COLUMNS = ("time", "v(clk_cco)", "v(clk_ref)", "v(q1)", "v(q0)")
 
 # Decoder constants, the same as the logic's
 WINDOWS           = 16
-DELAY_TURN        = 1602 / 2**21
+DELAY_TURN        = DELAY / 2**ANGLE_BITS
 START_CODE        = 4
 WINDOW_TICKS      = 32
 QUARTER_TICKS     = 8

@@ -64,6 +64,70 @@ analog gm-stage and CCO subcircuit. A synthesised netlist of the logic would
 then clash with the analog netlist in one deck. The module is now
 kimpad_converter.
 
+1.8 F_NOM readout blind above 598.5 MHz
+---------------------------------------
+
+The first readout held 10 bits with an LSB of F_IN/2 from the cycle count P of
+every window, so it read 1023 at 600, 650 and 750 MHz, and a stretched window
+lengthened P by up to half a tick (0.4%). It now sums quarters 0 and 2 of every
+window, the two quarters that a code step never stretches. With both CCO edges
+counted that sum is F_VCO/F_IN per window, and the word is its mean over the
+conversion: 11 bits with an LSB of F_IN (1.17 MHz), up to 2,395 MHz. The FM's
+fundamental cancels between the two quarters, which lie half a window apart.
+
+1.9 Quadrature count of stretched windows
+-----------------------------------------
+
+A window stretched by a code step d lengthens quarters 1 and 3 by d/2 tick each.
+With e = d x 5.625 deg and theta the input phase less the window's effective
+DAC phase, the signal parts are I = 2(1 + cos e) K sin(theta) and
+Q = 2 K cos(theta)(1 + sin e + cos e) - I sin e/(1 + cos e), so Q carried about
+4.8% more gain than I for a step of one and a share of I. That biased the
+decoded phase by -0.02 to -0.08 deg. Each window's Q now gets
+B(d)(I - Q)/1024 added, with B(d) = round(1024 sin e/(1 + sin e + cos e)), which
+gives it the gain of I exactly for a sinusoidal FM (B is -571 to 270 for steps
+of -7 to 7). On a whole-count plan with stretched windows the rounding of this
+weight by up to half a count a window put the decoded word 0.052 deg from the
+real-valued formula, so the logic bench holds the 0.05 deg case to a plan
+without stretched windows and the stretched plans to a limit worked out from
+that rounding.
+
+1.10 Size of the decoder and the second counter path
+----------------------------------------------------
+
+A Yosys synthesis with abc on the typical library, hierarchy kept, gave 2,668
+cells before these changes and 2,658 after. The CORDIC now shares one shifter
+and one adder between x and y, with z on its own adder (decoder 1,531 to 1,155
+cells), and the sum of I is the unwrapped last sample less the first. The
+decimator grew from 818 to 1,050 cells for the stretch weight and the second
+snapshot, and the CCO domain from 102 to 190 cells for the falling-edge path,
+so the flops rose from 307 to 420 and the area from 39,834 to 44,092 um2. A
+CORDIC with one adder for x, y and z took three ticks a rotation and made done
+1.65 us late, which every transistor conversion would have simulated. z kept
+its own adder, and a rotation takes two ticks.
+
+1.11 Both edges and the test plans
+----------------------------------
+
+With both CCO edges counted, a quarter boundary at a half-cycle phase falls
+exactly on a falling edge, so the logic bench's whole-count plans put every
+boundary a quarter cycle from any edge and check the closest approach. The old
+plan that steps the code through -7 to +7 used 180 cycles a quarter, which with
+both edges is more than the 511 counts that a 10-bit difference holds. Its base
+is now 120 cycles.
+
+1.12 Output vector wider than 32 bits
+-------------------------------------
+
+The first top of the repaired logic carried all 37 outputs in one vector. The
+shim that vlnggen builds for d_cosim sets each bit with an int shift, so bits
+32 to 36 wrapped onto bits 0 to 4: in the conversion bench the phase word's top
+five bits read back as fnom's low five, while the lower twelve phase bits
+agreed with the counts rebuilt from the wave. The top now has a 32-bit word
+vector and a 5-bit status vector. Verilator lists the narrower port first, so
+a d_cosim output list begins with the status pins, and the smoke deck's test
+checks the quarter pins' boundaries and the F_NOM word through both vectors.
+
 2 gm-stage and CCO
 ==================
 
@@ -515,6 +579,16 @@ its settings. The scatter is taken from the phase rows' margin (0.54 deg of
 error at tt against the limit of 1.0 deg), and the run time stays open with its
 best figure, 1,172 s at xtrtol 7 on a loaded host.
 
+The 0.3 deg that this note took for numerical scatter is the converter's own
+rounding. A 16-window conversion is one draw of the counter's rounding, and
+any setting that moves the mean CCO frequency by about 0.2% draws it again, so
+the word moves by a few tenths of a degree while the unrounded phase moves by
+a few hundredths. The mechanism given above is wrong as well: in exact counts
+a code change one window earlier moves the word by 0.004 deg, and one count
+moves it by 0.07 to 0.09 deg (design review, finding D10). Simulator settings
+are therefore judged on the unrounded decoded phase (note 4.8), never on the
+word.
+
 4.5 Conversion time-out in CI
 -----------------------------
 
@@ -542,6 +616,192 @@ The first headroom deck read no margin at all: ngspice took "$dev.nsg13_lv_nmos"
 as one variable name, printed an error for each device and went on to a
 margin of 1000 mV. The deck now pastes the name from two variables, and a
 device whose margin cannot be read ends the run with an error.
+
+4.8 Conversion settings judged on the unrounded phase
+-----------------------------------------------------
+
+The conversion bench prints the unrounded decoded phase as unrounded_deg
+beside the word. The deck writes clk_cco, clk_ref and the quarter index pins
+to conversion_wave.txt, and benches/conversion_post.py takes each change of
+the quarter index after the arming one as a quarter boundary. Each boundary is
+put back on the clk_ref edge that made it, because the logic's outputs reach
+their pins about 1.05 ns late (the d_cosim output delay). The CCO phase at each
+boundary is interpolated between clk_cco's rising crossings, and the decode
+follows the logic in real arithmetic: two counts a cycle, the stretch of each
+window from its own boundary spacing, the exact stretch weights, atan2 and the
+same DELAY. The model bench imports the same decode.
+
+The deck now sets trapezoidal integration, xtrtol = 7 and a 80 ps step limit
+in its control section, so the other benches keep the configuration's gear
+integration. ngspice forces trtol to 1 once XSPICE devices are present
+("Override trtol to 7 for xspice 'A' devices" in the log confirms the undo).
+The run stops 20 ns after done rises. The power-up ahead of window 0 was kept:
+the start request waits out one frame (0.85 us), and at ss_cold the CCO
+frequency overshoots by 2.8% near 2.1 us and only settles near B0 at 2.32 us.
+
+The runs of the table below were signoff sim of the conversion at 73.125 deg
+with noise record 1 on the merged extracted core. They used the logic of the
+port-vector change (the arithmetic of commit df1edb9), whose word lost its
+upper five bits in the d_cosim shim (note 1.12), so the word shown is rebuilt
+from the twelve bits that were read. CPU time and time points are ngspice's
+rusage, on a host running three to five other simulations.
+
+.. list-table:: Conversion settings, extracted core, logic arithmetic of df1edb9
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - CPU s
+     - Time points
+     - Word
+     - Unrounded
+     - Move
+   * - tt
+     - gear, trtol 1, 50 ps (old)
+     - 1,010
+     - 925,004
+     - 73.872 deg
+     - 73.2473 deg
+     - reference
+   * - tt
+     - trap, xtrtol 7, 50 ps
+     - 527
+     - 448,269
+     - 73.622 deg
+     - 73.2602 deg
+     - +0.013 deg
+   * - tt
+     - trap, xtrtol 7, 70 ps
+     - 479
+     - 374,037
+     - 73.765 deg
+     - 73.2637 deg
+     - +0.016 deg
+   * - tt
+     - trap, xtrtol 7, 80 ps (new)
+     - 486
+     - 350,708
+     - 73.474 deg
+     - 73.2676 deg
+     - +0.020 deg
+   * - tt
+     - trap, xtrtol 7, 100 ps
+     - 406
+     - 320,902
+     - 73.364 deg
+     - 73.2763 deg
+     - +0.029 deg
+   * - ss_cold
+     - gear, trtol 1, 50 ps (old)
+     - 760
+     - 717,012
+     - 73.875 deg
+     - 73.2925 deg
+     - reference
+   * - ss_cold
+     - trap, xtrtol 7, 70 ps
+     - 383
+     - 336,286
+     - 73.545 deg
+     - 73.2860 deg
+     - -0.007 deg
+   * - ss_cold
+     - trap, xtrtol 7, 80 ps (new)
+     - 403
+     - 311,294
+     - 73.589 deg
+     - 73.2884 deg
+     - -0.004 deg
+   * - ff_hot
+     - gear, trtol 1, 50 ps (old)
+     - 1,342
+     - 1,190,896
+     - 73.630 deg
+     - 73.1865 deg
+     - reference
+   * - ff_hot
+     - trap, xtrtol 7, 70 ps
+     - 547
+     - 412,449
+     - 73.422 deg
+     - 73.1889 deg
+     - +0.002 deg
+   * - ff_hot
+     - trap, xtrtol 7, 80 ps (new)
+     - 564
+     - 391,562
+     - 73.334 deg
+     - 73.1842 deg
+     - -0.002 deg
+
+The word moves by up to 0.51 deg between settings whose unrounded phase
+moves by at most 0.029 deg. The CPU time of equal runs varied by 10% with the
+host's load, so the time points are the firmer figure.
+
+The repaired logic (both CCO edges counted, the decode 2.27 us after the last
+boundary, done at 18.02 us) lengthens the run by 0.96 us. With it and the new
+settings, noise record 1 took 465 s and 370,509 time points at tt, 377 s and
+328,982 at ss_cold, and 552 s and 414,866 at ff_hot. Equal runs at tt took
+463 to 510 s as the load rose from about 3 to 5. The seeded noise source adds
+a breakpoint every nanosecond: with its step at 1 us a run at 70 ps needed
+13% fewer time points, but a new step is a new noise record, and records
+differ by a standard deviation of 0.075 deg in the unrounded phase, so the
+step was left at 1 ns.
+
+4.9 Mean unrounded phase over noise records
+-------------------------------------------
+
+noise_seed selects the noise record. The sign-off refuses setseed in a deck,
+because it sets a deck's seed itself, so the deck takes (noise_seed - 1) x
+100,000 Gaussian draws from the seeded stream and drops them before the run.
+Records 1 to 5 gave different unrounded phases at every corner, so the
+parameter reaches the record.
+
+The table below gives the unrounded phase of conversions at 73.125 deg with
+the repaired logic (commit 5c7209a), the new settings, and DELAY = 1602 in
+both the logic and the script, on the merged extracted core (signoff sim, one
+run per record). The last column is a run with the input noise off
+(en_if = 0).
+
+.. list-table:: Unrounded phase at 73.125 deg, repaired logic, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Records 1 to 5
+     - Mean
+     - Standard deviation
+     - Mean minus 73.125
+     - Noise off
+   * - tt
+     - 73.2157, 73.0743, 73.0558, 73.1789, 73.0815 deg
+     - 73.1212 deg
+     - 0.071 deg
+     - -0.004 deg
+     - 73.163 deg (+0.038)
+   * - ss_cold
+     - 73.2765, 73.1201, 73.1142, 73.2264, 73.1095 deg
+     - 73.1693 deg
+     - 0.077 deg
+     - +0.044 deg
+     - 73.213 deg (+0.088)
+   * - ff_hot
+     - 73.1877, 73.0296, 73.0283, 73.1142, 73.0106 deg
+     - 73.0741 deg
+     - 0.075 deg
+     - -0.051 deg
+     - 73.128 deg (+0.003)
+
+With DELAY = 1608, which the logic and the script now hold, every mean is
+0.001 deg lower: -0.005, +0.043 and -0.052 deg. The means hold 0.05 deg at tt
+and ss_cold and miss it by 0.002 deg at ff_hot, within the 0.034 deg standard
+error of a five-record mean. The five records are the same at every corner, so their mean carries
+a common noise term, and the runs without noise put every corner about
+0.045 deg higher. Without noise, ss_cold misses 0.05 deg by 0.038 deg. The
+spread between ss_cold and ff_hot (0.085 deg with or without noise) is larger
+than the 0.063 deg that the control-path delays of the corners explain. The
+constant stays the mean control-path delay of the tuning bench (note 5.11)
+rather than a figure fitted to these runs, and the miss stands in
+signoff/pending.
 
 5 Layout
 ========
@@ -674,3 +934,65 @@ tt, ss_cold and ff_hot (signoff sim of the tuning bench at each corner). Their
 mean, 0.6552 ns or 0.276 deg of the IF, is the decoder's constant correction,
 1608 units of 2^-21 turn (DELAY in the RTL and the model). Halving the tuning
 bench's step limit to 20 ps moved the delay at tt by 3 ps.
+
+6 Model
+=======
+
+6.1 Delay measured at the ring tap
+----------------------------------
+
+The model's unrounded phase first read 0.09 to 0.11 deg below the transistor
+conversion's at all three corners. The tuning bench measures the delay at the
+ring tap cco_out, while the counter counts the buffered clk, which lags it by
+0.22 to 0.28 ns. The model bench now measures its tuning figures on clk
+(0.877, 1.008 and 0.766 ns at tt, ss_cold and ff_hot), and the unrounded gap at
+tt fell from 0.093 to 0.0015 deg (model bench). The decoder's constant keeps
+the control-path delay of the tuning bench (design note 5.11), so the buffer's
+0.09 to 0.12 deg stays in the word with the decoder's own residual (note 6.5).
+
+6.2 Transistor conversion one frame late
+----------------------------------------
+
+The model bench's transistor conversion first ended with "done never rose".
+The start request arrives at tick 0.5 of the frame, so the conversion begins
+one frame later, and done rose at 18.05 us against the deck's stop time of
+18 us at that time. The model bench runs its copy of the deck to 24 us, still
+stopped at done, and finds the frame from the quarter index and the CCO's
+starting phase from clk_cco. Its noise record runs from t = 0, so it lines up
+with the deck without the frame time.
+
+6.3 Reference case at 600 MHz
+-----------------------------
+
+The reference paper's case first ran at F_NOM = 600 MHz, where a quarter holds
+128 counts against the 127 that the decimator's signed 8-bit difference holds,
+so the quarter counts aliased. F_NOM is drawn from 300 to 500 MHz.
+
+6.4 Reference case without dither
+---------------------------------
+
+With no noise the reference case's rounding is coherent, 140 to 150 mdeg rms
+over F_NOM with biases up to 170 mdeg, because the rounding of each window is
+deterministic and correlated with the next. 40 nV/rtHz of input noise, about
+0.26 CCO cycle a half window, brings it to 37 to 40 mdeg, and noise_mdeg
+compares the word with the unrounded phase of the same conversion, so the
+noise itself is kept out of it.
+
+6.5 Decoder residual at the ends of the range
+---------------------------------------------
+
+After 16 windows with no noise the model's unrounded phase is off by +0.08,
++0.15 and +0.22 deg at 0.75 deg and by -0.02, -0.05 and -0.10 deg at 78.0 deg
+for K_VCO of 17.1, 23.2 and 30.1 MHz/mV. Between 28.125 and 73.125 deg it
+stays within 0.04 deg. The decoder adds the arithmetic mean of the codes to the
+atan2 of the summed vectors, which is the circular mean of the residues, and
+the two differ while the loop is still leaving code 4 over windows whose
+residues are large. The plan's budget line for the decoder residual is 0.08
+deg, so the ends of the range stand in signoff/pending.
+
+6.6 A test that passed a factor of 2
+------------------------------------
+
+A test of the noise density did not catch a doubled variance, because
+pytest.approx kept an absolute tolerance of 1e-12, which swallows values near
+1e-23. The test compares a ratio.

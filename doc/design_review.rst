@@ -235,3 +235,107 @@ in signoff/pending until then.
      - Wire loads in every schematic bench and the tuning row on the
        extracted core (signoff/core.toml); rows clock_rise, clock_fall and
        clock_duty at vin_mv of -5 and +5.
+
+4 Review of the drawn core and the logic
+========================================
+
+The corners, crossings, mismatch sweeps and the drawn core were read again
+with short runs of one bench at one corner, and the first-cut logic was read
+with Verilator runs of ideal FM edge streams. The findings below that concern
+the model, the logic's arithmetic and the conversion bench were mended with
+the model. D1, D2, D4 and D5 belong to a redesign of the core, D3 and D6 to D8
+to the repairs of the analog benches, and C13 and C14 to the logic's timing
+closure, so they stand in signoff/pending.
+
+.. list-table:: Findings taken with the model
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D9
+     - The control-path delay read 0.65 ns on the merged extraction and
+       0.767 ns on Magic's finger-by-finger one at tt, with the same K_VCO.
+     - 0.049 deg of decoded phase
+     - The kit's model scales the outer fringe capacitance as 2e-16/ng, so
+       every finger extracted as its own device carries a whole device's
+       fringe. The merged netlist is the one the model is written for; its
+       delay is taken (design note 5.11). The document corrections of D9 go
+       with the bench repairs.
+     - signoff sim of the tuning bench on both netlists, AC runs of the pair
+       (design note 5.11).
+   * - D10
+     - The 0.3 deg of "numerical scatter" of a conversion is the converter's
+       own rounding, redrawn by a 0.2% move of the mean CCO frequency.
+     - wrong conclusion, slow CI
+     - The conversion bench prints unrounded_deg beside the word, and
+       simulator settings are judged on it (design note 4.4).
+     - conversion bench, benches/conversion_post.py and its tests.
+   * - D11
+     - A conversion took 1,108 CPU s at tt with gear and idled before window 0
+       and after done.
+     - CI time
+     - Trapezoidal integration with xtrtol = 7 and the run stopped at done
+       (design note 4.8).
+     - conversion bench at tt, ss_cold and ff_hot (design note 4.8): 1,010
+       to 486 CPU s at tt with an unrounded move of 0.020 deg.
+   * - D12
+     - The F_NOM readout saturated at 598.5 MHz, and stretched windows biased
+       it by 0.4%.
+     - trim blind for fast parts
+     - 11 bits with an LSB of F_IN, from quarters 0 and 2 of every window,
+       which are never stretched (design note 1.8).
+     - logic bench case at 750 MHz; model bench figures.
+   * - D13
+     - A fixed +0.2 deg stayed in the decoded phase: the control-path delay
+       and the quadrature count of stretched windows.
+     - phase error margin
+     - Q of each window weighted for its stretch, exact for a sinusoidal FM,
+       and the mean control-path delay of the three corners (1608 units of
+       2^-21 turn, 0.276 deg) subtracted as a constant (design notes 1.9,
+       5.11).
+     - logic bench against the model; the mean unrounded phase over five
+       noise records at three corners (design note 4.9), -0.005, +0.043 and
+       -0.052 deg at tt, ss_cold and ff_hot, open in signoff/pending.
+   * - D14
+     - A start request during a conversion was dropped, and no output said
+       that the converter was busy.
+     - lost request
+     - The request is held until idle, and a busy output is added.
+     - logic bench case of a start during a conversion.
+   * - D15
+     - Without dither the rounding of 16 windows has heavy tails.
+     - phase rows at unlucky F_NOM
+     - The model sweep of F_NOM with the circuit's own noise exceeded the
+       budget line when one edge was counted (99% at 0.478 deg at tt and
+       0.717 deg at ss_cold), so both CCO edges are counted, which brings it
+       to 0.236 and 0.326 deg.
+     - make rounding-sweep (doc/rounding_sweep.rst).
+   * - C15
+     - One lost quarter boundary or a stalled CCO left the sequencer waiting
+       until reset.
+     - logic hangs
+     - A conversion ends on the sequencer's own window count, and a sample
+       count other than 4N+1 raises miscount.
+     - logic bench cases of a lost boundary, a lost toggle and a stalled CCO.
+   * - C16
+     - The logic bench tested neither the clearing of the overrange flag, a
+       lost toggle nor a release skewed against the quarter index, and only
+       its FM cases were known answers.
+     - weak test
+     - The logic bench runs the RTL in Verilator on the model's CCO edges and
+       compares every output with the model's logic, with those cases added.
+     - logic_bench row.
+   * - C17
+     - The logic had 2,634 cells, 88% of them in the decoder and decimator.
+     - power and area
+     - The CORDIC shares one shifter and one adder for x and y, and the sum
+       of I is taken from the snapshots. The decoder fell from 1,531 to 1,155
+       cells, but the second counter path of the falling edge keeps the
+       total at 2,658 cells with 420 flops (Yosys and abc on the typical
+       library, design note 1.10). Power on transistors is measured with the
+       power bench.
+     - power row, pending with its bench.

@@ -32,8 +32,8 @@ module kimpad_decoder #(
   localparam logic signed [SUM_BITS-LOG_WINDOWS-1:0] FNOM_LIMIT = (1 << FNOM_BITS) - 1;
 
   // Mean control-path delay of the tuning bench (delay_ns) at tt, ss_cold
-  // and ff_hot on the extracted core, times F_IN, in 2^-21 turn (0.653 ns).
-  localparam int DELAY = 1602;
+  // and ff_hot on the extracted core, times F_IN, in 2^-21 turn (0.655 ns).
+  localparam int DELAY = 1608;
 
   // The phase word rounds at bit 3 and removes the control-path delay.
   localparam logic [ANGLE_BITS-1:0] OFFSET    = ANGLE_BITS'(8 - DELAY);

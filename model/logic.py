@@ -26,8 +26,8 @@ FNOM_BITS    = 11
 CORDIC_WIDTH = 26
 MAX_WINDOWS  = 1024
 
-# Mean control-path delay of the three corners, in 2^-21 turn (0.653 ns).
-DELAY = 1602
+# Mean control-path delay of the three corners, in 2^-21 turn (0.655 ns).
+DELAY = 1608
 
 # atan(2^-i) in 2^-21 turn
 ARCTAN = (262144, 154753, 81767, 41506, 20834, 10427, 5215, 2608, 1304, 652,

@@ -42,7 +42,7 @@ def wrap(degrees):
 # both edges count 211, 129, 130, 210 and the rising edges 105, 65, 65, 105.
 # I = 0 and x0 stays at 512 (code 4). Q = 162 (80), SQ = 16 Q, SF = 16 * 341
 # (170). SC = 128 and the CORDIC of (SQ, 0) leaves z within a few units of 0,
-# so the word is (262144 + z - 1602 + 8) >> 4 = 16284 (44.725 deg).
+# so the word is (262144 + z - 1608 + 8) >> 4 = 16284 (44.725 deg).
 KNOWN = {2: dict(x=[512, 723, 852, 722, 512], sum_q=2592, sum_f=5456, fnom=341),
          1: dict(x=[512, 617, 682, 617, 512], sum_q=1280, sum_f=2720, fnom=170)}
 
@@ -66,7 +66,7 @@ def test_known_word(edges):
     assert list(result.codes) == [4] * 17
     assert result.x[5].tolist() == expected["x"]
     assert not result.overrange
-    assert result.unrounded_deg == pytest.approx(45 - 1602 * 360 / 2**21, abs=1e-6)
+    assert result.unrounded_deg == pytest.approx(45 - 1608 * 360 / 2**21, abs=1e-6)
 
 
 def test_stretch_weights_follow_their_formula():
