@@ -15,7 +15,7 @@ kimpad is a phase-to-digital converter for the low-IF receiver of a 2.4 GHz radi
 
 ## 1 Blocks
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). The core's own configuration (signoff/core.toml) signs it off with DRC, LVS and the tuning gain on its extracted netlist (capacitance only). The converter's rows run the same extracted core, with its fingers merged back into the schematic's devices by `layout/merge_fingers.py` (`make core-extracted`), beside the bias and buffer schematics. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). The core's own configuration (signoff/core.toml) signs it off with DRC, LVS and the tuning gain on its extracted netlist (capacitance only). The converter's rows run the same extracted core, with its fingers merged back into the schematic's devices by `layout/merge_fingers.py` (`make core-extracted`), beside the bias and buffer schematics. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator. It counts both edges of the CCO clock with two 10-bit up/down counters, one on each edge, whose snapshots the reference domain adds. The Python model in `model/` is bit-true to the logic and integrates the CCO phase from the tuning bench's figures with the circuit's own input noise.
 
 | Block | File | Function |
 |---|---|---|
@@ -24,7 +24,21 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 | kimpad_cco | analog/kimpad_cco.spice | five-stage current-starved ring |
 | kimpad_buffer | analog/kimpad_buffer.spice | inverter taper to a rail-to-rail clock root |
 | kimpad_core | analog/kimpad_core.spice, layout/kimpad_core.tcl | gm-stage and CCO, drawn (60.6 by 61.0 um) |
-| kimpad_logic | logic/kimpad_logic.sv | one input and one output vector for d_cosim |
+| kimpad_logic | logic/kimpad_logic.sv | one input vector and two output vectors of at most 32 bits for d_cosim |
+| model | model/logic.py, model/cco.py, model/bench.py | bit-true logic, CCO phase with noise, the model bench |
+
+The logic's outputs are listed below. A d_cosim pin list of kimpad_logic starts with pins_status, because Verilator lists the narrower port first.
+
+| Output | Vector | Bits | Meaning |
+|---|---|---|---|
+| phase | pins_out[31:15] | 17 | decoded phase, LSB 360/2^17 deg, untrimmed |
+| code | pins_out[14:12] | 3 | phase DAC code |
+| fnom | pins_out[11:1] | 11 | CCO centre frequency, LSB F_IN (1.17 MHz) |
+| done | pins_out[0] | 1 | the words are valid |
+| quarter | pins_status[4:3] | 2 | Gray quarter index, for benches |
+| overrange | pins_status[2] | 1 | the counter crossed its wrap at a window start |
+| busy | pins_status[1] | 1 | a start request is held or a conversion runs |
+| miscount | pins_status[0] | 1 | the conversion took other than 4N+1 samples |
 
 ## 2 Results
 
@@ -57,7 +71,9 @@ The figures below come from the clean-clone CI run of commit 2919e34 (`signoff r
 
 The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decodes within 0.24 to 0.51 deg (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. The model, the logic's bench around the model, its reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
 
-The decoded phase is untrimmed. A 16-window conversion carries about 0.3 deg of numerical scatter from the simulator's tolerances (design note 4.4), which is taken from the margin of the phase rows.
+The decoded phase is untrimmed. A 16-window conversion's word is one draw of the counter's rounding, which any change of about 0.2% in the mean CCO frequency draws again, so simulator settings are judged on the unrounded phase that the conversion bench prints beside the word (design notes 4.4 and 4.8). The decoder subtracts the mean control-path delay of the tuning bench on the merged extraction at tt, ss_cold and ff_hot (0.655 ns, design note 5.11) as a constant; Magic's finger-by-finger extraction reads 0.117 ns more at tt because the kit's model scales the fringe capacitance by the finger count.
+
+The model bench runs the tuning and gm_noise decks at its corner and takes the model's parameters from them, measured on the buffered clock that the counter counts. The spread of F_NOM and K_VCO from the core's mismatch reaches the model through four more tuning runs of the same bench, with the corner's model sections switched to their mismatch variants and fixed seeds 1 to 4; the resolution printed is the worst of the nominal run and the four samples. No table of mismatch figures is committed.
 
 ## 3 Use
 
