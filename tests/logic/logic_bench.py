@@ -535,6 +535,12 @@ def case_whole_counts(report):
                      f"(limit {limit:.3f}), overrange {int(result.overrange)}")
 
 
+def check_same_phase(report, name, words):
+    ok = len(words) == 2 and abs(wrap_degrees(words[1] - words[0])) <= 0.05
+    report.check(ok, f"{name}.difference",
+                 "decoded " + ", ".join(f"{w:.4f}" for w in words) + " deg")
+
+
 def case_two_starts(report):
     name = "two_starts"
     first_request, second_request = start_edge(1, 9), start_edge(24, 29)
@@ -551,9 +557,7 @@ def case_two_starts(report):
                                             frame, request)
         if done_at is not None:
             words.append(trace.at(done_at, "phase") * 360.0 / 131072)
-    ok = len(words) == 2 and abs(wrap_degrees(words[1] - words[0])) <= 0.05
-    report.check(ok, f"{name}.difference",
-                 "decoded " + ", ".join(f"{w:.4f}" for w in words) + " deg")
+    check_same_phase(report, name, words)
 
 
 def case_long_restart(report):
@@ -569,9 +573,7 @@ def case_long_restart(report):
                                                  frame, request)
         if done_at is not None:
             words.append(float(result.phase_deg))
-    ok = len(words) == 2 and abs(wrap_degrees(words[1] - words[0])) <= 0.05
-    report.check(ok, f"{name}.difference",
-                 "decoded " + ", ".join(f"{w:.4f}" for w in words) + " deg")
+    check_same_phase(report, name, words)
 
 
 def case_reset(report):
