@@ -8,7 +8,7 @@ CONFIG  := signoff/kimpad.toml
 CORE_CONFIG := signoff/core.toml
 PHASE   ?= 73.125
 comma   := ,
-CONVERSION_MINUTES := 15
+CONVERSION_MINUTES := 10
 # cores for the sweeps outside CI
 SWEEP_JOBS ?= 3
 

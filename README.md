@@ -42,13 +42,19 @@ The logic's outputs are listed below. A d_cosim pin list of kimpad_logic starts 
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 2919e34 (`signoff run signoff/kimpad.toml` and `signoff run signoff/core.toml` inside `make test`). Every converter row runs the drawn core's extracted netlist (capacitance only, fingers merged), with the bias and buffer as schematics and the logic in d_cosim for the conversions; the column Netlist says so row by row. The figures marked "tuning" and "startup" without a row of their own are printed by those benches in the same run. No figure here comes from the model. The crossings, the mismatch sweep and the saturation margins are in doc/crossings.rst, from the make targets named there.
+The figures below come from the clean-clone CI run of commit f9484cd (`signoff run signoff/kimpad.toml` and `signoff run signoff/core.toml` inside `make test`). Every converter row runs the drawn core's extracted netlist (capacitance only, fingers merged), with the bias and buffer as schematics and the logic in d_cosim for the conversions; the column Netlist says so row by row, and "model" marks a figure of the Python model. The figures marked "tuning" and "startup" without a row of their own are printed by those benches in the same run. The crossings, the mismatch sweep and the saturation margins are in doc/crossings.rst, the model's rounding sweep in doc/rounding_sweep.rst, both from the make targets named there.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Decoded phase error after 16 windows at 28.125 deg | core extracted | at most 1.0 deg (tt) | 0.25 deg | | | conversion |
-| Decoded phase error after 16 windows at 50.625 deg | core extracted | at most 1.0 deg (tt) | 0.12 deg | | | conversion |
-| Decoded phase error after 16 windows at 73.125 deg | core extracted | at most 1.0 deg (tt), 1.5 deg | 0.27 deg | 0.62 deg | 0.17 deg | conversion |
+| Decoded phase error after 16 windows at 28.125 deg | core extracted | at most 1.0 deg (tt) | 0.18 deg | | | conversion |
+| Decoded phase error after 16 windows at 50.625 deg | core extracted | at most 1.0 deg (tt) | 0.10 deg | | | conversion |
+| Decoded phase error after 16 windows at 73.125 deg | core extracted | at most 1.0 deg (tt), 1.5 deg | 0.05 deg | 0.02 deg | 0.20 deg | conversion |
+| Unrounded decoded phase at 73.125 deg, printed | core extracted | | 73.215 deg | 73.276 deg | 73.187 deg | conversion |
+| Resolution in 500 Hz at OSR 1024, worst of five mismatch states | model | at most 100 mdeg, 50 (tt, stretch) | 15.9 mdeg | 18.9 mdeg | 14.0 mdeg | model |
+| Model against transistors, 16 windows at 73.125 deg | model and core extracted | at most 0.75 deg | 0.022 deg | 0.387 deg | 0.184 deg | model |
+| The same, unrounded phases, printed | model and core extracted | | 0.006 deg | 0.017 deg | 0.006 deg | model |
+| Quantization noise of the reference paper's case | model | 30.4 to 45.6 mdeg | 39.95 mdeg | | | model_reference |
+| Failures of the logic bench, 280 checks against the model | RTL in Verilator | 0 | 0 | | | logic |
 | Tuning gain at 5 mV | core extracted | at least 16 MHz/mV | 23.2 | 17.1 | 30.1 | tuning |
 | Tuning gain at 5 mV, core alone | core extracted | at least 16 MHz/mV | 23.2 | 17.1 | 30.1 | tuning (signoff/core.toml) |
 | Tuning gain, least of ten mismatch samples | core extracted | at least 16 MHz/mV | 22.4 | | | tuning |
@@ -69,7 +75,7 @@ The figures below come from the clean-clone CI run of commit 2919e34 (`signoff r
 | Clock rise and fall at the lowest frequency | core extracted | at most 100 ps (project) | 69, 66 ps | 88, 81 ps | 54, 56 ps | buffer |
 | Total power, logic included | | at most 2.0 mW (tt) | not measured | | | power, pending |
 
-The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decodes within 0.24 to 0.51 deg (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. The model, the logic's bench around the model, its reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decoded within 0.24 to 0.51 deg with the logic as it was before both CCO edges were counted (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. The logic's reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
 
 The decoded phase is untrimmed. A 16-window conversion's word is one draw of the counter's rounding, which any change of about 0.2% in the mean CCO frequency draws again, so simulator settings are judged on the unrounded phase that the conversion bench prints beside the word (design notes 4.4 and 4.8). The decoder subtracts the mean control-path delay of the tuning bench on the merged extraction at tt, ss_cold and ff_hot (0.655 ns, design note 5.11) as a constant; Magic's finger-by-finger extraction reads 0.117 ns more at tt because the kit's model scales the fringe capacitance by the finger count.
 
@@ -86,4 +92,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit 2919e34, empty HOME) took 1,787 s on 8 cores, with 10,449 CPU seconds in its child processes (user 10,391 s, system 58 s); the converter ended SIGNOFF OPEN and the drawn core SIGNOFF PASS. Most of it is the five conversion transients, which run side by side and took 919 to 1,539 s each from start to end (the longest at ff_hot), while the core's configuration runs beside them on two cores.
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit f9484cd, empty HOME) took 3,448 s on 8 cores, with 12,752 CPU seconds in its child processes (user 12,618 s, system 134 s); the converter ended SIGNOFF OPEN with every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. The longest path is the model bench, whose four mismatch tuning runs and transistor conversion run one after another at each corner, and the model's planted fault runs that bench again at every corner. A tt conversion took 620 to 644 s of ngspice analysis time in that run, on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
