@@ -803,6 +803,16 @@ constant stays the mean control-path delay of the tuning bench (note 5.11)
 rather than a figure fitted to these runs, and the miss stands in
 signoff/pending.
 
+4.10 Noise amplitude in the mean's place
+----------------------------------------
+
+When the noise source got its start time, the amplitude went into the mean's
+slot of trrandom(type ts td sigma mean). The input then carried a 0.45 mV
+offset, F_NOM read about 10 MHz high and the word moved, in a design run of
+the conversion bench at tt. The arguments are in the order ngspice takes them,
+and the conversion at tt in the clean-clone CI run of f9484cd read F_NOM as
+403.65 MHz against the tuning bench's 404.9 MHz (extracted core).
+
 5 Layout
 ========
 
@@ -878,7 +888,8 @@ extracted netlist is left open.
 -------------------------------------------------
 
 layout/merge_fingers.py gathers the fingers of Magic's extraction back into
-the schematic's instances (207 fingers into 50 devices, 4 shorted dummies
+the schematic's instances (207 fingers into 50 devices at the time, 208 since
+note 3.14 added a finger, 4 shorted dummies
 dropped); make core-extracted writes build/layout/kimpad_core.merged.spice.
 A tuning run at tt on it (signoff sim with the core as an extracted cell,
 14 runs with 10 mismatch samples) read K_VCO 23.286 MHz/mV, equal to the

@@ -127,8 +127,9 @@ Two further cases were found by reading the plan and the specification.
        frequency, held by project rows to the operating band and to 250 to
        590 MHz.
      - Project rows startup_current and startup_cco on both ramps at every
-       corner. A planted fault that disables the start-up path is a listed
-       miss, because the bias still starts through leakage at every corner.
+       corner. The planted fault that disables the start-up path is caught by
+       the startup_zero row, which starts the bias from its forced
+       zero-current state (C9).
 
 3 Review of the first-cut circuit
 =================================
@@ -243,9 +244,8 @@ The corners, crossings, mismatch sweeps and the drawn core were read again
 with short runs of one bench at one corner, and the first-cut logic was read
 with Verilator runs of ideal FM edge streams. The findings below that concern
 the model, the logic's arithmetic and the conversion bench were mended with
-the model. D1, D2, D4 and D5 belong to a redesign of the core, D3 and D6 to D8
-to the repairs of the analog benches, and C13 and C14 to the logic's timing
-closure, so they stand in signoff/pending.
+the model. The others stay open and are listed after them with the row or
+item of signoff/pending that holds each.
 
 .. list-table:: Findings taken with the model
    :header-rows: 1
@@ -339,3 +339,65 @@ closure, so they stand in signoff/pending.
        library, design note 1.10). Power on transistors is measured with the
        power bench.
      - power row, pending with its bench.
+
+The findings that stay open are listed with the run that shows them.
+
+.. list-table:: Findings left open
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1, D2
+     - The degeneration barely acts and the starved ring follows the supply,
+       so K_VCO spans 14.00 to 37.71 MHz/mV over the crossings, a ratio of
+       2.69 against 2.5.
+     - fails tuning_gain at a crossing
+     - A current-fed ring and a pair degenerated to gm Rs/2 of at least 2,
+       with the next core.
+     - Project rows tuning_gain_slow_hot (open) and tuning_gain_max_fast_cold
+       in CI; make crossings.
+   * - D3
+     - signoff sim --schematic runs the drawn core's LVS view with no wire
+       loads.
+     - misleading design runs
+     - Schematic wire loads raised to the extracted values.
+     - schematic-wire-loads in signoff/pending.
+   * - D4, D5
+     - The CCO's control mirror is unmatched, and F_NOM's mismatch spread is
+       K_VCO times the input offset.
+     - fails the 3-sigma range
+     - A centre-frequency trim from the F_NOM readout, with the next core.
+     - Project row cco_fmin_mismatch (open) in CI; make mismatch;
+       fnom-mismatch in signoff/pending.
+   * - D6
+     - The headroom deck prints only the worst device.
+     - unsupported claim
+     - One line a device.
+     - make headroom; headroom-per-device in signoff/pending.
+   * - D7
+     - The bias loop's margin measurement passes a loop of the wrong sign.
+     - stability check can pass a wrong loop
+     - Check the low-frequency phase, wrap the phase, known-answer test.
+     - bias_loop_stability in CI on the loop as built; bias-loop-sign in
+       signoff/pending.
+   * - D8
+     - 14 of 35 one-line mutations of three measurement scripts pass their
+       tests.
+     - weak tests
+     - Cases that catch them; a merge that fails on a count mismatch.
+     - measurement-mutations in signoff/pending.
+   * - C13
+     - The counter misses 800 MHz on the slow library.
+     - blocks setup slack
+     - Snapshot from the registered count, a two-bit full-rate stage.
+     - Row setup_slack, open with the flow.
+   * - C14
+     - The synchroniser's second flop drives logic, about 20 minutes of MTBF
+       at ss_cold.
+     - rare wrong word
+     - Enough flops for ten years, the release chain at the same depth.
+     - synchroniser-mtbf in signoff/pending.
