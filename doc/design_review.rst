@@ -134,11 +134,13 @@ Two further cases were found by reading the plan and the specification.
 3 Review of the first-cut circuit
 =================================
 
-The whole circuit at its first cut was read against the specification, its
-netlists were rerun one block at a time at the crossings and under mismatch,
-and the findings below were mended. The findings on the logic, the model, the
-flow and the power bench (C13 to C17) are taken up with those parts and stand
-in signoff/pending until then.
+The whole circuit at its first cut was read against the specification, and
+its netlists were rerun one block at a time at the crossings and under
+mismatch. Each finding below names the fix that was built. Four of them stay
+open after it: C2 (conversion run time), C7 (tuning gain at the slow hot
+crossing), C8 (F_NOM spread under mismatch) and C11 (tail headroom at one
+crossing), each with its item in signoff/pending. The findings on the logic,
+the model, the flow and the power bench (C13 to C17) are listed in Section 4.
 
 .. list-table:: Findings on the first-cut circuit
    :header-rows: 1
@@ -160,10 +162,11 @@ in signoff/pending until then.
    * - C2
      - Five conversions took 4,547 of a whole run's 6,600 CPU s.
      - blocks the CI time aim
-     - No faster setting keeps the decoded phase within 0.03 deg, because the
-       conversion itself carries about 0.3 deg of numerical scatter (design
-       note 4.4). The settings are kept.
-     - Design note 4.4 with its table; open in signoff/pending.
+     - Trapezoidal integration with xtrtol = 7, an 80 ps step and the run
+       stopped at done (design notes 4.4 and 4.8, finding D11). The 0.3 deg
+       that was first read as numerical scatter is the converter's own
+       rounding (finding D10).
+     - Conversion bench; conversion-runtime in signoff/pending.
    * - C3
      - The logic fault was pending although the self-checking bench existed.
      - minor
