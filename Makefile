@@ -14,7 +14,7 @@ SWEEP_JOBS ?= 3
 
 .PHONY: all logic conversion signoff test clean
 
-all: logic layout core-extracted
+all: logic flow layout core-extracted
 
 # ---------------------------------------------------------------- logic
 VERILATOR        ?= verilator
@@ -47,6 +47,18 @@ build/logic/kimpad_logic_tb: $(LOGIC_SOURCES) $(LOGIC_TB_SOURCES)
 test-logic: build/logic/kimpad_logic_tb build/logic/kimpad_logic.so
 	$(PYTHON) tests/logic/logic_bench.py --no-build
 	$(NGSPICE) -b tests/logic/kimpad_logic_cosim.cir
+
+# ---------------------------------------------------------------- flow
+FLOW_SOURCES := flow/config.mk flow/kimpad_logic.sdc $(wildcard flow/*.tcl) flow/run_flow.py
+
+.PHONY: flow
+
+flow: build/flow/kimpad_logic.routed.v
+
+# The stock ORFS flow from the sources, about 710 CPU s on two threads, with
+# the timing of each library corner read alone after it.
+build/flow/kimpad_logic.routed.v: $(LOGIC_SOURCES) $(FLOW_SOURCES) | build/logic/kimpad_logic.so
+	$(PYTHON) flow/run_flow.py
 
 # ---------------------------------------------------------------- layout
 MAGIC   ?= magic
@@ -90,7 +102,7 @@ layout-picture: build/layout/kimpad_core.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=doc/kimpad_core_layout.png
 
 # ---------------------------------------------------------------- runs
-conversion: all
+conversion: logic layout core-extracted
 	@echo "conversion: one transistor run at tt, $(PHASE) deg, about $(CONVERSION_MINUTES) minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at phase_deg=$(PHASE)
 
@@ -118,7 +130,7 @@ CROSSING_BENCHES = startup tuning gm_noise buffer bias_loop
 .PHONY: crossings crossings-conversion headroom mismatch
 
 # The table is written even when rows fail; the target then fails after it.
-crossings: all
+crossings: layout core-extracted
 	mkdir -p build
 	status=0; $(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  -j $(SWEEP_JOBS) --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
@@ -128,7 +140,7 @@ crossings: all
 	  > doc/crossings_table.rst && exit $$status
 
 # One conversion at each crossing, at the phase of the corner row (73.125 deg).
-crossings-conversion: all
+crossings-conversion: logic layout core-extracted
 	mkdir -p build
 	status=0; $(SIGNOFF) sim sweeps/crossings.toml conversion --corner $(CROSSINGS) --at phase_deg=73.125 \
 	  -j $(SWEEP_JOBS) --samples 0 --out build/crossings_conversion > build/crossings_conversion.log 2>&1 || status=$$?; \
@@ -140,7 +152,7 @@ crossings-conversion: all
 # Saturation margin at the CI corners and the crossings, on the schematic
 # core, whose device names the deck reads (benches/headroom.sp).
 HEADROOM_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
-headroom: all
+headroom: layout core-extracted
 	mkdir -p build
 	status=0; $(SIGNOFF) sim sweeps/crossings.toml headroom --schematic --corner $(HEADROOM_CORNERS) \
 	  -j $(SWEEP_JOBS) --samples 0 --out build/headroom > build/headroom.log 2>&1 || status=$$?; \
@@ -149,7 +161,7 @@ headroom: all
 	  "Saturation margin (schematic core, make headroom)" $(subst $(comma), ,$(HEADROOM_CORNERS)) \
 	  > doc/headroom_table.rst && exit $$status
 
-mismatch: all
+mismatch: layout core-extracted
 	mkdir -p build
 	status=0; $(SIGNOFF) sim $(CONFIG) tuning --corner ss_cold,tt,ff_hot --samples 20 \
 	  -j $(SWEEP_JOBS) --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \

@@ -52,7 +52,11 @@ set num_threads=1
 
 * ------------------------------------------------------------ loop gain
 * Tian's two injections combined as in Middlebrook's general form,
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), exact for a bilateral break.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), exact for a bilateral break. T is the return
+* ratio of a negative-feedback loop, closed loop A/(1 + T): positive at low
+* frequency, with a phase margin of 180 deg plus its phase at |T| = 1.
+* benches/bias_loop_post.py reads the file, checks the sign and prints
+* phase_margin_deg.
 alter @v.xbias.vbrk[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 1k 10g
@@ -63,32 +67,7 @@ ac dec 40 1k 10g
 let iab = -i(v.xbias.vbrk)
 let ti  = -(iab - 1)/iab
 let tl  = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-
-* The crossing is looked for only when the gain starts above and ends below
-* 0 dB, and it must be the only one.
-let dc_gain_db = tdb[0]
-let end_db = tdb[length(tdb)-1]
-if dc_gain_db > 0 and end_db < 0
-  meas ac fugf when tdb=0 fall=1
-  meas ac phugf find tph at=fugf
-  let past = frequency gt 1.01*fugf
-  let tail_db = vecmax(tdb*past - 1000*(1-past))
-else
-  echo "bias_loop: the loop gain does not cross 0 dB"
-  quit 1
-end
-if fugf > 1k and tail_db < 0
-  let phase_margin_deg = 180 + phugf
-  let ugf_mhz = fugf*1e-6
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "dc_gain_db = $&dc_gain_db"
-else
-  echo "bias_loop: the loop gain crosses 0 dB more than once"
-  quit 1
-end
+wrdata bias_loop_gain.txt tl
 
 * ------------------------------------------------------------ step response
 * ib_cco moves by about eight times the step into vx. Overshoot and settling

@@ -179,7 +179,7 @@ module kimpad_decoder #(
         ORIGIN: begin
           y     <= sum;
           z     <= angle_sum;
-          state <= x < 0 ? NEGATE_X : NORMALIZE;
+          state <= state_t'(x < 0 ? NEGATE_X : NORMALIZE);
         end
 
         NEGATE_X: begin

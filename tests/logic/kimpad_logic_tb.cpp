@@ -169,11 +169,10 @@ int counter_check() {
   }
 
   auto drive = [&](int clock, int chain, long e) {
-    top->counter_in = static_cast<uint8_t>((clock << 4) | (((chain >> 2) & 1) << 3) |
-                                           (((chain >> 1) & 1) << 2) |
-                                           (down[e + 1] << 1) | down[e]);
+    top->counter_in = static_cast<uint8_t>((clock << 2) | (((chain >> 2) & 1) << 1) | down[e]);
     top->eval();
   };
+  auto count = [&]() { return (4 * top->counter_high + top->counter_low - 3) & 1023; };
 
   // Start released, then clear, so that the reset sees a falling edge.
   int chain = 7, model = 512;
@@ -188,11 +187,11 @@ int counter_check() {
     drive(0, chain, e);
     int clear_n = (chain >> 2) & 1;
     int expected = clear_n ? (model + (down[e] ? 1023 : 1)) & 1023 : 512;
-    if (top->counter_next != expected) {
+    drive(1, chain, e);
+    if (count() != expected) {
       if (first < 0) first = e;
       ++mismatches;
     }
-    drive(1, chain, e);
     model = expected;
     chain = ((chain << 1) | 1) & 7;
   }
@@ -259,7 +258,7 @@ std::vector<int> capture_snapshots(int skew, int quarter_edges, int quarters) {
     quarter = gray[q % 4];
     apply();
   }
-  for (int i = 0; i < 6; ++i) edge();
+  for (int i = 0; i < 20; ++i) edge();
   return snapshots;
 }
 

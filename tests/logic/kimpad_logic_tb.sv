@@ -7,8 +7,9 @@ module kimpad_logic_tb (
   output logic [36:0] short_pins_out,
   input  logic [3:0]  long_pins_in,
   output logic [36:0] long_pins_out,
-  input  logic [4:0]  counter_in,
-  output logic [9:0]  counter_next,
+  input  logic [2:0]  counter_in,
+  output logic [7:0]  counter_high,
+  output logic [2:0]  counter_low,
   input  logic [4:0]  capture_in,
   output logic [10:0] capture_out
 );
@@ -34,14 +35,13 @@ module kimpad_logic_tb (
   assign long_pins_out  = {long_out[31:12], long_status[4:3], long_out[0],
                            long_status[2:0], long_out[11:1]};
 
-  // counter_in = {clk, clear_n, arm_n, early_down, down}
+  // counter_in = {clk, clear_n, down}
   kimpad_counter u_counter (
-    .clk        (counter_in[4]),
-    .clear_n    (counter_in[3]),
-    .arm_n      (counter_in[2]),
-    .early_down (counter_in[1]),
-    .down       (counter_in[0]),
-    .count_next (counter_next)
+    .clk     (counter_in[2]),
+    .clear_n (counter_in[1]),
+    .down    (counter_in[0]),
+    .high    (counter_high),
+    .low     (counter_low)
   );
 
   // capture_in = {clk, rst_n, count_clear, quarter}, capture_out = {ready, snapshot}
