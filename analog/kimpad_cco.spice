@@ -32,10 +32,12 @@ xs4 vdd vss vbn ictrl tap3 tap4 kimpad_cco_stage
 xs5 vdd vss vbn ictrl tap4 out  kimpad_cco_stage
 
 * ---------------------------------------------------------------- wire load
-cw1    ictrl vss 3f
-cw2    vbn   vss 3f
-cw3    sink  vss 1f
-cw4    ib    vss 1f
+* Each net's total capacitance in the C-only extraction of the drawn core,
+* rounded. ictrl carries the gm-stage's side of the net too.
+cw1    ictrl vss 29f
+cw2    vbn   vss 8.2f
+cw3    sink  vss 10f
+cw4    ib    vss 6.9f
 .ends kimpad_cco
 
 * ---------------------------------------------------------------- ring stage
@@ -46,7 +48,12 @@ xni  out  in  bot vss sg13_lv_nmos w=0.3u  l=0.13u as=0.10p ad=0.10p ps=1.28u pd
 xns  bot  vbn vss vss sg13_lv_nmos w=2.4u  l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; matches the PMOS side current
 
 * wire load
-cw1  out  vss 2f
-cw2  top  vss 0.5f
-cw3  bot  vss 0.5f
+* Tops and bottoms are their extracted totals. The taps extract at 3.0 to
+* 3.2 fF, but the kit's pre-layout device model already adds about 0.6 fF at
+* each tap, which the extraction (pre_layout=0) leaves to the wiring, and the
+* coupling between neighbouring taps counts twice. 2.8 fF puts the schematic's
+* F_NOM within 1% of the extraction's at tt.
+cw1  out  vss 2.8f
+cw2  top  vss 1.7f
+cw3  bot  vss 1.3f
 .ends kimpad_cco_stage

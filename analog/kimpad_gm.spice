@@ -43,8 +43,12 @@ xp2g  ictrl d1    vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u        as=0.82p ad=0.82p
 xp2h  ictrl d1    vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u        as=0.82p ad=0.82p ps=5.48u pd=5.48u
 
 * ---------------------------------------------------------------- wire load
-cw1   d1    vss   2f
-cw2   s1    vss   1f
-cw3   s2    vss   1f
-cw4   ib    vss   1f
+* Each net's total capacitance in the C-only extraction of the drawn core,
+* rounded, so that a schematic run lands where the layout does.
+cw1   d1    vss   36f
+cw2   s1    vss   62f
+cw3   s2    vss   59f
+cw4   ib    vss   75f
+cw5   inp   vss   9.6f
+cw6   inn   vss   9.2f
 .ends kimpad_gm

@@ -23,24 +23,36 @@ THIRD = 1.5e6
 LAG = 0.5e-9
 TONE = 5e-3
 VDD = 1.2
+SETTLE = 2 / IF_HZ
+FMAX = (F_NOM + DEVIATION - THIRD) / 1e6
+FMIN = (F_NOM - DEVIATION + THIRD) / 1e6
 
 
 def synthetic(deviation=DEVIATION, third=THIRD, lag=LAG, tone=TONE, periods=3.01, step=5e-12,
-              f_nom=F_NOM, bump=None):
-    """CCO square wave whose frequency follows the tone after a known lag.
+              f_nom=F_NOM, bump=None, sixth=0.0, smooth=False, swing=VDD, early_tone=None):
+    """CCO wave whose frequency follows the tone after a known lag.
 
     bump = (centre, extra, width) adds extra Hz for width seconds around centre.
+    smooth gives a sine in place of the square wave, whose edges interpolate
+    exactly. early_tone is the tone's amplitude in the settling periods.
     """
     time = np.arange(0, periods / IF_HZ, step)
     omega = 2 * math.pi * IF_HZ
     late = time - lag
-    frequency = f_nom + deviation * np.sin(omega * late) + third * np.sin(3 * omega * late)
+    frequency = (f_nom + deviation * np.sin(omega * late) + third * np.sin(3 * omega * late)
+                 + sixth * np.sin(6 * omega * late))
     if bump is not None:
         centre, extra, width = bump
         frequency = frequency + extra * (np.abs(time - centre) < width / 2)
     phase = 2 * math.pi * np.cumsum(frequency) * step
-    out = np.where(np.sin(phase) > 0, VDD, 0.0)
-    source = tone * np.sin(omega * time)
+    if smooth:
+        out = 0.5 * swing * (1 + np.sin(phase))
+    else:
+        out = np.where(np.sin(phase) > 0, swing, 0.0)
+    amplitude = np.full_like(time, tone)
+    if early_tone is not None:
+        amplitude[time < SETTLE] = early_tone
+    source = amplitude * np.sin(omega * time)
     return time, out, source
 
 
@@ -63,8 +75,8 @@ def test_known_tone():
     assert figures["fnom_mhz"] == pytest.approx(400.0, rel=0.005)
     assert figures["delay_ns"] == pytest.approx(0.5, abs=0.05)
     assert figures["hd3_db"] == pytest.approx(20 * math.log10(THIRD / DEVIATION), abs=1.0)
-    assert figures["fmax_mhz"] == pytest.approx(548.5, rel=0.01)
-    assert figures["fmin_mhz"] == pytest.approx(251.5, rel=0.01)
+    assert figures["fmax_mhz"] == pytest.approx(FMAX, rel=0.01)
+    assert figures["fmin_mhz"] == pytest.approx(FMIN, rel=0.01)
 
 
 def test_inverted_tone_gives_negative_gain():
@@ -84,6 +96,36 @@ def test_script_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["kvco_mhz_per_mv"]) == pytest.approx(30.0, rel=0.01)
     assert float(lines["fnom_mhz"]) == pytest.approx(400.0, rel=0.005)
+
+
+def test_extremes_to_a_tenth_of_a_percent():
+    figures = tuning_post.measure(*synthetic(smooth=True))
+    assert figures["fmax_mhz"] == pytest.approx(FMAX, rel=0.001)
+    assert figures["fmin_mhz"] == pytest.approx(FMIN, rel=0.001)
+
+
+# ---------------------------------------------------------------- fit and window
+
+def test_sixth_harmonic_leaves_the_time_weighted_fit():
+    # The periods are denser where the ring is fast. Without the weight each
+    # period carries, a harmonic above the fitted five leaks into the mean
+    # and the fundamental (+0.6% and -0.9% here).
+    figures = tuning_post.measure(*synthetic(third=0.0, sixth=40e6, smooth=True))
+    assert figures["fnom_mhz"] == pytest.approx(400.0, rel=0.001)
+    assert figures["kvco_mhz_per_mv"] == pytest.approx(30.0, rel=0.002)
+    assert figures["hd3_db"] < -70
+
+
+def test_tone_taken_from_the_window_alone():
+    figures = tuning_post.measure(*synthetic(early_tone=2 * TONE))
+    assert figures["kvco_mhz_per_mv"] == pytest.approx(30.0, rel=0.01)
+
+
+def test_edges_past_the_window_are_ignored():
+    # The window is the third IF period; the run goes on to 3.5 periods.
+    figures = tuning_post.measure(*synthetic(periods=3.5, bump=(2.8e-6, 300e6, 20e-9)))
+    assert figures["fmax_mhz"] == pytest.approx(FMAX, rel=0.01)
+    assert figures["kvco_mhz_per_mv"] == pytest.approx(30.0, rel=0.01)
 
 
 # ---------------------------------------------------------------- bad input
@@ -133,20 +175,20 @@ def bumped_extreme(centre, extra, width=20e-9):
 def test_fmax_anywhere_in_window(centre):
     figures = tuning_post.measure(*synthetic(bump=(centre, 300e6, 20e-9)))
     assert figures["fmax_mhz"] == pytest.approx(bumped_extreme(centre, 300e6), rel=0.02)
-    assert figures["fmin_mhz"] == pytest.approx(251.5, rel=0.01)
+    assert figures["fmin_mhz"] == pytest.approx(FMIN, rel=0.01)
 
 
 @pytest.mark.parametrize("centre, extra", [(1.85e-6, -300e6), (2.45e-6, -100e6)])
 def test_fmin_anywhere_in_window(centre, extra):
     figures = tuning_post.measure(*synthetic(bump=(centre, extra, 50e-9)))
     assert figures["fmin_mhz"] == pytest.approx(bumped_extreme(centre, extra, 50e-9), rel=0.02)
-    assert figures["fmax_mhz"] == pytest.approx(548.5, rel=0.01)
+    assert figures["fmax_mhz"] == pytest.approx(FMAX, rel=0.01)
 
 
 def test_bad_period_before_settling_is_ignored():
     figures = tuning_post.measure(*synthetic(bump=(0.5e-6, 1000e6, 5e-9)))
-    assert figures["fmax_mhz"] == pytest.approx(548.5, rel=0.01)
-    assert figures["fmin_mhz"] == pytest.approx(251.5, rel=0.01)
+    assert figures["fmax_mhz"] == pytest.approx(FMAX, rel=0.01)
+    assert figures["fmin_mhz"] == pytest.approx(FMIN, rel=0.01)
 
 
 # ---------------------------------------------------------------- bad waveforms
@@ -168,6 +210,27 @@ def test_falling_time_axis_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "kvco" not in result.stdout
+
+
+def test_repeated_time_point_fails(tmp_path):
+    time, out, source = synthetic()
+    middle = len(time) // 2
+    time[middle + 1] = time[middle]
+    write(tmp_path, time, out, source)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "kvco" not in result.stdout
+
+
+@pytest.mark.parametrize("swing", [0.45, 0.3])
+def test_small_swing_fails(swing):
+    with pytest.raises(tuning_post.MeasurementError, match="swings"):
+        tuning_post.measure(*synthetic(swing=swing))
+
+
+def test_swing_above_half_a_volt_is_measured():
+    figures = tuning_post.measure(*synthetic(swing=0.55))
+    assert figures["kvco_mhz_per_mv"] == pytest.approx(30.0, rel=0.01)
 
 
 def test_zero_tone_fails():

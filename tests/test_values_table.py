@@ -33,6 +33,39 @@ def test_case_kept_apart():
     assert table[("settle", "ramp_us=10", "MHz")] == {"ss_hot_low": 3.0}
 
 
+def test_case_in_row_label():
+    table = values_table.pivot(rows(("settle", "ss_hot_low ramp_us=0.1", 1.0),
+                                    ("settle", "ss_hot_low", 3.0)), CORNERS)
+    text = values_table.render(table, "t", CORNERS)
+    assert "   * - settle (ramp_us=0.1)" in text
+    assert "   * - settle\n" in text
+
+
+@pytest.mark.parametrize("values", [(310.0, 320.0), (320.0, 310.0)])
+def test_two_values_at_one_corner_fail(values):
+    with pytest.raises(ValueError, match="two values"):
+        values_table.pivot(rows(*[("fmax", "ss_hot_low", v) for v in values]), CORNERS)
+
+
+def test_sample_within_a_case_is_not_pooled():
+    table = values_table.pivot(rows(("fnom", "ss_hot_low vin_mv=-5 sample 1", 300.0),
+                                    ("fnom", "ss_hot_low vin_mv=5 sample 1", 340.0)), CORNERS)
+    assert table[("fnom", "vin_mv=-5 sample 1", "MHz")] == {"ss_hot_low": 300.0}
+    assert table[("fnom", "vin_mv=5 sample 1", "MHz")] == {"ss_hot_low": 340.0}
+    assert ("fnom", "mean", "MHz") not in table
+
+
+def test_two_samples_are_enough():
+    table = values_table.pivot(rows(("fnom", "ss_hot_low sample 1", 300.0),
+                                    ("fnom", "ss_hot_low sample 2", 340.0)), CORNERS)
+    assert table[("fnom", "sigma", "MHz")]["ss_hot_low"] == pytest.approx(28.2843, rel=1e-4)
+
+
+def test_one_sample_fails():
+    with pytest.raises(ValueError, match="two or more needed"):
+        values_table.pivot(rows(("fnom", "ss_hot_low sample 1", 300.0)), CORNERS)
+
+
 @pytest.mark.parametrize("values", [[300.0, 340.0, 320.0], [340.0, 320.0, 300.0]])
 def test_sample_statistics_in_any_order(values):
     entries = [("fnom", f"ss_hot_low sample {k + 1}", v) for k, v in enumerate(values)]

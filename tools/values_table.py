@@ -40,7 +40,10 @@ def pivot(rows, corners):
         if SAMPLE.fullmatch(case):
             samples.setdefault((row["row"], row["unit"]), {}).setdefault(corner, []).append(value)
         else:
-            table.setdefault((row["row"], case, row["unit"]), {})[corner] = value
+            cell = table.setdefault((row["row"], case, row["unit"]), {})
+            if corner in cell:
+                raise ValueError(f"{row['row']} has two values at {row['where']}")
+            cell[corner] = value
     for (name, unit), by_corner in samples.items():
         for corner, values in by_corner.items():
             if len(values) < 2:
