@@ -128,6 +128,121 @@ vector and a 5-bit status vector. Verilator lists the narrower port first, so
 a d_cosim output list begins with the status pins, and the smoke deck's test
 checks the quarter pins' boundaries and the F_NOM word through both vectors.
 
+1.13 Enum assignment refused by Icarus
+-------------------------------------
+
+Icarus 13 refused the decoder's state update from a conditional expression
+with "This assignment requires an explicit cast", since an enum variable takes
+an arbitrary expression only through a cast (IEEE 1800-2017, Section 6.19.3).
+The line now casts to state_t. An if and else would have sent an unknown x to
+NORMALIZE silently, while the cast keeps it visible to the reset test.
+
+1.14 Counter timing at 800 MHz
+-----------------------------
+
+The split counter missed 800 MHz on the slow library (OpenSTA WNS -1.07 ns on a
+plain Yosys netlist, -0.51 ns after the flow's floorplan repair), because the
+upper seven bits were a one-cycle incrementer and the snapshot loaded the
+combinational next count. Only about 0.6 ns of logic fits between clock-to-Q
+and setup there, and ABC, which is told the whole 1,250 ps is available, keeps
+ripple chains. Four attempts were timed on the routed netlist of the stock
+flow (python3 flow/run_flow.py, worst setup slack at the slow corner with the
+5% derate):
+
+.. list-table:: Counter attempts at 800 MHz (stock flow, slow corner, routed)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Setup slack
+   * - 1
+     - Two-bit full-rate stage, carry decoded from registers one edge early,
+       snapshot from the registered count
+     - -0.49 ns, on the 8-bit increment of the upper bits
+   * - 2
+     - Three-bit low stage running 0 to 6, high+1 and high-1 precomputed in
+       registers, crossing bound corrected (note 1.16)
+     - -0.38 ns, on the high-1 decrementer, built as a ripple chain
+   * - 3
+     - Low stage 0 to 7, so the upper bits step at most once in three edges,
+       and their toggle masks registered in two steps
+     - +0.0096 ns
+   * - 4
+     - Carry and borrow decoded from the present low value and direction,
+       clock-tree buffer distance 50 um (note 1.17)
+     - +0.1066 ns
+
+The counter now holds a redundant count, 4 high + low - 3 modulo 1024. low runs
+from 0 to 7, and reaching either end schedules a carry or borrow that moves four
+counts into high on the next edge. The snapshot stores high and low as they
+are, and the binary count is formed after the snapshot register on the crossing
+into clk_ref, where it is held for a whole quarter. The logic bench
+(python3 tests/logic/logic_bench.py) printed the same 280 checks with no
+failure before and after, and every phase, code and fnom word was unchanged.
+The overrange flag of five cases sets one or two reference ticks later in the
+middle of a conversion, with the same value at done.
+
+1.15 Synchroniser depth
+-----------------------
+
+The quarter index entered each counter path through two flops before logic.
+The MTBF of one path is exp(t_r/tau) / (T_w f_clk f_data) with tau = 248 ps
+(sg13g2_dfrbpq_1 at ss_cold, transistor runs), f_clk = 800 MHz, the highest
+CCO frequency the counter is timed at, f_data = 4.68 MHz (four index changes
+a window of 32 ticks), T_w = 0.13 ns (setup plus hold of the slow Liberty,
+taken as an upper bound of the aperture) and t_r = (n - 1) t_stage for n flops
+ahead of logic, where t_stage = 1.25 - 0.32 - 0.19 = 0.74 ns (slow Liberty
+clock-to-Q with the 1.05 derate, and setup). The two paths fail independently.
+
+.. list-table:: MTBF of the index synchronisers at 800 MHz and tau = 248 ps
+   :header-rows: 1
+
+   * - Flops ahead of logic
+     - One path
+     - Both paths
+   * - 2
+     - 41 us
+     - 20 us
+   * - 12
+     - 3.7e8 s
+     - 5.8 years
+   * - 13
+     - 7.2e9 s
+     - 114 years
+
+Thirteen flops are the least that give ten years, and each path's reset
+synchroniser and counter release chain have the same depth, so the first count
+still lands on the edge of the first quarter boundary. The ready flags into
+clk_ref keep two flops (t_stage = 26.2 ns, about 3e41 s). The pairing of
+ss_cold's tau with 800 MHz, the counter's timing bound, is the worst case, but
+not one the ring reaches: at ss_cold the fastest of 20 mismatch samples at
+5 mV runs below 500 MHz (mean plus 3 sigma 499 MHz, doc/mismatch_table.rst),
+where seven flops would give 235 years. The deeper chain has two costs. The
+index now takes 15.5 CCO edges to reach the snapshot, so a window's code
+reaches the sequencer by tick 10 only above about 75 MHz. The logic bench's
+machinery run by hand with a 16-window tone decoded like the model at 75 MHz
+and 1.3 deg off at 72 and 70 MHz, against 25 MHz for two flops, which leaves
+one tick of margin at the specified 100 MHz. About 90 more flops run on the
+CCO clocks, which the power bench will see.
+
+1.16 Crossing bound into clk_ref
+--------------------------------
+
+Bounding the clk_cco to clk_ref crossing to one CCO period made the
+decimator's snapshot adder miss by 1.99 ns, since that adder sits between the
+snapshot registers and the sample register. The snapshot is sampled at least
+two reference edges after its ready flag, so that direction is bounded to one
+reference period. The clk_ref to clk_cco direction keeps one CCO period, so
+both index bits reach their first flops within one edge, and neither
+direction has a hold check.
+
+1.17 Clock root over its fanout limit
+-------------------------------------
+
+With CTS_BUF_DISTANCE at 100 um the clock root drove 16 buffers against the
+Liberty's fanout limit of 8. At 50 um the tree has no fanout, slew or
+capacitance violation.
+
 2 gm-stage and CCO
 ==================
 
@@ -251,7 +366,8 @@ common mode (operating-point deck of the design runs).
 
 K_VCO read 15.62 MHz/mV at ss, 85 C, 1.08 V, below the specification's limit
 of 16. A wider pair (64/0.35 um) with 155 ohm of degeneration raised it to
-16.23 MHz/mV there (tuning bench, schematic). Over seven sizings the ratio of
+16.23 MHz/mV there (tuning bench, schematic with its first wire-load estimates
+of 0.5 to 3 fF a net). Over seven sizings the ratio of
 K_VCO at ff, -40 C, 1.32 V to that at ss, 85 C, 1.08 V stayed between 2.44 and
 2.58, wider than the 2.5 that 16 to 40 MHz/mV allows, so the fast cold crossing
 reads 41.8 MHz/mV. This is open.
@@ -284,7 +400,7 @@ make headroom (benches/headroom.sp, schematic core, run on the working tree of
 commit 1ac525e with the bench added, build/headroom) reads the saturation
 margin of every device that must stay saturated at 0.55, 0.6 and 0.65 V of
 common mode with -5 and +5 mV across the input, at the three CI corners and the
-six crossings. Every device keeps at least 51.5 mV except the tail xt1 at ss,
+six crossings. Every device keeps at least 51.5 mV except the tails xt1 and xt2 at ss,
 -40 C, 1.08 V with the fast passives (ss_cold_rfast), which keeps 44.7 mV at
 0.55 V of common mode, where the pair's threshold is highest and its source
 sits lowest. The tails carry only the common-mode current, and the degeneration
@@ -297,8 +413,12 @@ device runs with 44.7 mV there, and the figure stands in signoff/pending.
 Diode-connected devices are left out of the check, since with vds = vgs they
 cannot leave saturation; the ring's devices and the bias's start-up devices
 switch and are left out too (note 2.17). With the bias and CCO diode of note
-3.14 the same target reads 44.4 mV for the tail there and at least 51.2 mV
-everywhere else (commit 02ca463).
+3.14 the same target read 44.4 mV there and at least 51.2 mV everywhere else
+(commit 02ca463). That deck printed only the worst device, so xt2 went
+unnamed. With one line a device and the extracted wire loads on the schematic
+(note 5.12), make headroom reads 44.4 mV for xt1 and 44.5 mV for xt2 at
+ss_cold_rfast, at least 51.2 mV for the tails elsewhere (ss_cold) and at least
+68.7 mV for every other listed device (xm2 at ss_hot).
 
 3 Bias and buffer
 =================
@@ -813,6 +933,39 @@ the conversion bench at tt. The arguments are in the order ngspice takes them,
 and the conversion at tt in the clean-clone CI run of f9484cd read F_NOM as
 403.65 MHz against the tuning bench's 404.9 MHz (extracted core).
 
+4.11 Bias loop of the wrong sign
+-------------------------------
+
+With the loop gain negated in a copy, the bias_loop deck read a phase margin
+of 255 deg, which the locked row accepts. The margin was 180 deg plus the
+phase at unity gain, never wrapped, and the phase at low frequency was never
+looked at. The deck now writes the return ratio T (closed loop A/(1 + T), so T
+is positive at low frequency) and benches/bias_loop_post.py takes the margin.
+It refuses a loop whose phase at the lowest frequency is more than 45 deg from
+0 or whose gain crosses 0 dB other than once, follows the phase continuously
+from the low end and wraps the margin, not the phase, into (-180, 180], since
+a wrapped phase would turn a 200 deg lag into a 340 deg margin. Known-answer
+loops of two and three poles read 45.06, 30.005 and -19.98 deg against 45.06,
+30.0 and -20.0, and both negated. The loop as built reads 75.142, 67.626 and
+81.954 deg at tt, ss_cold and ff_hot as before, and the negated copy now
+stops the bench (signoff sim of the bias_loop bench at each corner).
+
+4.12 Measurement scripts that passed their mutants
+--------------------------------------------------
+
+Fourteen of 35 one-line mutations of layout/merge_fingers.py,
+tools/values_table.py and benches/tuning_post.py passed their tests. The worst
+was a changed hierarchy separator in the merge: the eight fold units would
+fall into one device with one mismatch draw and the build would still exit 0.
+merge_fingers.py now exits 1 and writes nothing when the extracted finger count
+of a group differs from the schematic's nf and m, when fingers cannot be split
+into the schematic's devices, or when a device has no finger, and
+values_table.py fails on two values for one row at one corner. Cases were added
+for a sub-cell with an inner net, summed perimeters, a wave with a sixth
+harmonic, the tone during settling, edges past the window, fmax and fmin to
+0.1%, a small swing and a repeated time point. Each of the 14 mutations,
+applied one at a time to a copy outside the repository, now fails the tests.
+
 5 Layout
 ========
 
@@ -945,6 +1098,27 @@ tt, ss_cold and ff_hot (signoff sim of the tuning bench at each corner). Their
 mean, 0.6552 ns or 0.276 deg of the IF, is the decoder's constant correction,
 1608 units of 2^-21 turn (DELAY in the RTL and the model). Halving the tuning
 bench's step limit to 20 ps moved the delay at tt by 3 ps.
+
+5.12 Schematic runs without wire loads
+-------------------------------------
+
+The converter's configuration named the LVS views, with every wire load
+deleted, as the core's schematic, so signoff sim --schematic read F_NOM 804 MHz
+and K_VCO 44.0 MHz/mV at tt against 404.9 and 23.20 extracted. It now names
+the schematic with its wire loads, and only signoff/core.toml, which runs
+LVS, keeps the LVS views. The converter's configuration has no LVS check, and
+its match of the extraction against the schematic leaves capacitors out. Each
+wire load is its net's total in the merged extraction, except the ring taps.
+With every net at its extracted total the schematic read 379.5 MHz and
+21.76 MHz/mV, 6% slow, because the kit's pre-layout device model already adds
+about 0.6 fF at each tap that the extraction (pre_layout = 0) gives to the
+wiring, and the coupling between neighbouring taps acts twice. Taps of 2.0,
+2.4 and 2.8 fF were run, and 2.8 fF gives 401.8 MHz and 22.91 MHz/mV at tt,
+within 0.8% and 1.3% of the extraction (signoff sim of the tuning bench with
+and without --schematic). The schematic's control-path delay stays 0.78 ns
+against 0.65 ns, since the same device capacitance sits on ictrl and the input
+pair, and no positive wire load takes it out. The merged extraction is
+byte-identical before and after.
 
 6 Model
 =======

@@ -247,10 +247,12 @@ The corners, crossings, mismatch sweeps and the drawn core were read again
 with short runs of one bench at one corner, and the first-cut logic was read
 with Verilator runs of ideal FM edge streams. The findings below that concern
 the model, the logic's arithmetic and the conversion bench were mended with
-the model. The others stay open and are listed after them with the row or
-item of signoff/pending that holds each.
+the model, and those on the counter's timing, the synchroniser and the
+analog benches with the flow and the bench repairs. The others stay open and
+are listed after them with the row or item of signoff/pending that holds
+each.
 
-.. list-table:: Findings taken with the model
+.. list-table:: Findings mended
    :header-rows: 1
    :widths: 5 40 12 25 25
 
@@ -266,8 +268,8 @@ item of signoff/pending that holds each.
      - The kit's model scales the outer fringe capacitance as 2e-16/ng, so
        every finger extracted as its own device carries a whole device's
        fringe. The merged netlist is the one the model is written for; its
-       delay is taken (design note 5.11). The document corrections of D9 go
-       with the bench repairs.
+       delay is taken (design note 5.11). The stale documents were
+       corrected.
      - signoff sim of the tuning bench on both netlists, AC runs of the pair
        (design note 5.11).
    * - D10
@@ -342,6 +344,50 @@ item of signoff/pending that holds each.
        library, design note 1.10). Power on transistors is measured with the
        power bench.
      - power row, pending with its bench.
+   * - C13
+     - The counter missed 800 MHz on the slow library (WNS -1.07 ns).
+     - blocks setup slack
+     - A redundant count whose low stage runs 0 to 7, so the upper bits step
+       at most once in three edges, and the snapshot from registers (design
+       note 1.14).
+     - Rows counter_clock, setup_slack, hold_slack and route_violations from
+       the flow bench: +0.107 ns setup, +0.099 ns hold, no violation.
+   * - C14
+     - The synchroniser's second flop drove logic.
+     - rare wrong word
+     - Thirteen flops ahead of logic, the release and reset chains at the
+       same depth, 114 years at 800 MHz and tau = 248 ps (design note 1.15).
+     - logic bench (no word moved); logic_reset row on the RTL and the
+       routed netlist.
+   * - D3
+     - signoff sim --schematic ran the drawn core's LVS view with no wire
+       loads.
+     - misleading design runs
+     - The converter's configuration names the schematic with the extracted
+       wire loads, the LVS views stay in the core's own configuration
+       (design note 5.12).
+     - signoff sim of the tuning bench with --schematic at tt: 401.8 MHz and
+       22.91 MHz/mV against 404.9 and 23.20 extracted.
+   * - D6
+     - The headroom deck printed only the worst device.
+     - unsupported claim
+     - One line and one row a device (design note 2.18).
+     - make headroom (doc/headroom_table.rst).
+   * - D7
+     - The bias loop's margin measurement passed a loop of the wrong sign.
+     - stability check can pass a wrong loop
+     - The low-frequency phase checked, the margin wrapped, in a post script
+       (design note 4.11).
+     - bias_loop bench; known-answer loops in both signs in
+       tests/test_bias_loop_post.py.
+   * - D8
+     - 14 of 35 one-line mutations of three measurement scripts passed their
+       tests.
+     - weak tests
+     - Cases that catch each of them; the merge fails on a count mismatch
+       (design note 4.12).
+     - tests/test_merge_fingers.py, test_values_table.py and
+       test_tuning_post.py; each mutation applied to a copy fails them.
 
 The findings that stay open are listed with the run that shows them.
 
@@ -363,12 +409,6 @@ The findings that stay open are listed with the run that shows them.
        with the next core.
      - Project rows tuning_gain_slow_hot (open) and tuning_gain_max_fast_cold
        in CI; make crossings.
-   * - D3
-     - signoff sim --schematic runs the drawn core's LVS view with no wire
-       loads.
-     - misleading design runs
-     - Schematic wire loads raised to the extracted values.
-     - schematic-wire-loads in signoff/pending.
    * - D4, D5
      - The CCO's control mirror is unmatched, and F_NOM's mismatch spread is
        K_VCO times the input offset.
@@ -376,31 +416,3 @@ The findings that stay open are listed with the run that shows them.
      - A centre-frequency trim from the F_NOM readout, with the next core.
      - Project row cco_fmin_mismatch (open) in CI; make mismatch;
        fnom-mismatch in signoff/pending.
-   * - D6
-     - The headroom deck prints only the worst device.
-     - unsupported claim
-     - One line a device.
-     - make headroom; headroom-per-device in signoff/pending.
-   * - D7
-     - The bias loop's margin measurement passes a loop of the wrong sign.
-     - stability check can pass a wrong loop
-     - Check the low-frequency phase, wrap the phase, known-answer test.
-     - bias_loop_stability in CI on the loop as built; bias-loop-sign in
-       signoff/pending.
-   * - D8
-     - 14 of 35 one-line mutations of three measurement scripts pass their
-       tests.
-     - weak tests
-     - Cases that catch them; a merge that fails on a count mismatch.
-     - measurement-mutations in signoff/pending.
-   * - C13
-     - The counter misses 800 MHz on the slow library.
-     - blocks setup slack
-     - Snapshot from the registered count, a two-bit full-rate stage.
-     - Row setup_slack, open with the flow.
-   * - C14
-     - The synchroniser's second flop drives logic, about 20 minutes of MTBF
-       at ss_cold.
-     - rare wrong word
-     - Enough flops for ten years, the release chain at the same depth.
-     - synchroniser-mtbf in signoff/pending.

@@ -15,7 +15,7 @@ kimpad is a phase-to-digital converter for the low-IF receiver of a 2.4 GHz radi
 
 ## 1 Blocks
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). The core's own configuration (signoff/core.toml) signs it off with DRC, LVS and the tuning gain on its extracted netlist (capacitance only). The converter's rows run the same extracted core, with its fingers merged back into the schematic's devices by `layout/merge_fingers.py` (`make core-extracted`), beside the bias and buffer schematics. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator. It counts both edges of the CCO clock with two 10-bit up/down counters, one on each edge, whose snapshots the reference domain adds. The Python model in `model/` is bit-true to the logic and integrates the CCO phase from the tuning bench's figures with the circuit's own input noise.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file. The gm-stage and CCO form the core, which is drawn in Magic by `layout/kimpad_core.tcl` from the kit's device generators (`make layout` writes build/layout/kimpad_core.gds). The core's own configuration (signoff/core.toml) signs it off with DRC, LVS and the tuning gain on its extracted netlist (capacitance only). The converter's rows run the same extracted core, with its fingers merged back into the schematic's devices by `layout/merge_fingers.py` (`make core-extracted`), beside the bias and buffer schematics. The logic is synthesisable SystemVerilog in `logic/` and runs inside ngspice through d_cosim with Verilator. `make all` also runs it through the kit's stock OpenROAD flow (`flow/`, clk_cco at 800 MHz and clk_ref at 37.44 MHz, slow and fast library corners with a 5% derate), whose routed netlist the Icarus reset test reads. It counts both edges of the CCO clock with two 10-bit up/down counters, one on each edge, whose snapshots the reference domain adds. The Python model in `model/` is bit-true to the logic and integrates the CCO phase from the tuning bench's figures with the circuit's own input noise.
 
 | Block | File | Function |
 |---|---|---|
@@ -73,9 +73,13 @@ The figures below come from the clean-clone CI run of commit f9484cd (`signoff r
 | Delay from the IF input to the CCO frequency | core extracted | | 0.65 ns | 0.73 ns | 0.58 ns | tuning |
 | Current of gm-stage and CCO | core extracted | | 279 uA | 183 uA | 408 uA | tuning |
 | Clock rise and fall at the lowest frequency | core extracted | at most 100 ps (project) | 69, 66 ps | 88, 81 ps | 54, 56 ps | buffer |
+| Unknown output bits after reset, three cases | RTL and routed netlist in Icarus | 0 | 0 | | | logic_reset |
+| Counter clock of the flow | routed netlist | at least 800 MHz | 800 MHz | | | flow |
+| Worst setup and hold slack, slow and fast library, 5% derate | routed netlist | at least 0 ns | +0.107, +0.099 ns | | | flow |
+| Violations after detailed routing | routed netlist | 0 | 0 | | | flow |
 | Total power, logic included | | at most 2.0 mW (tt) | not measured | | | power, pending |
 
-The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decoded within 0.24 to 0.51 deg with the logic as it was before both CCO edges were counted (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. The logic's reset test, the OpenROAD flow and the power bench are not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decoded within 0.24 to 0.51 deg with the logic as it was before both CCO edges were counted (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. The power bench is not built yet. `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
 
 The decoded phase is untrimmed. A 16-window conversion's word is one draw of the counter's rounding, which any change of about 0.2% in the mean CCO frequency draws again, so simulator settings are judged on the unrounded phase that the conversion bench prints beside the word (design notes 4.4 and 4.8). The decoder subtracts the mean control-path delay of the tuning bench on the merged extraction at tt, ss_cold and ff_hot (0.655 ns, design note 5.11) as a constant; Magic's finger-by-finger extraction reads 0.117 ns more at tt because the kit's model scales the fringe capacitance by the finger count.
 
