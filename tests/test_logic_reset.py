@@ -22,8 +22,13 @@ BELOW_TOP = [p for p in bench.RTL if p.name != "kimpad_logic.sv"]
 FNOM_455 = 389
 
 
-def with_top(name):
-    return [str(p) for p in BELOW_TOP] + [str(CASES / name)]
+def with_top(name, folder):
+    """The RTL with a copy of the top that the case's patch has broken."""
+    top = folder / name / "kimpad_logic.sv"
+    top.parent.mkdir(parents=True)
+    subprocess.run(["patch", "-s", "-o", str(top), str(ROOT / "logic" / "kimpad_logic.sv"),
+                    str(CASES / f"{name}.patch")], check=True, stdin=subprocess.DEVNULL)
+    return [str(p) for p in BELOW_TOP] + [str(top)]
 
 
 def fnom(final):
@@ -88,13 +93,13 @@ def test_clean_rtl(tmp_path):
 
 
 def test_undriven_output_counted(tmp_path):
-    results = bench.run_design("rtl", with_top("kimpad_logic_undriven.sv"), tmp_path)
+    results = bench.run_design("rtl", with_top("undriven", tmp_path), tmp_path)
     for result in results:
         assert list(result.unknown) == ["phase[0]"]
 
 
 def test_unreset_register_counted_with_cell_models(tmp_path):
-    results = bench.run_design("routed", with_top("kimpad_logic_unreset.sv"), tmp_path,
+    results = bench.run_design("routed", with_top("unreset", tmp_path), tmp_path,
                                gate_level=True)
     for result in results:
         assert list(result.unknown) == ["miscount"]
@@ -115,8 +120,8 @@ def test_synthesised_netlist(tmp_path):
 
 
 def test_counts_summed_over_netlists(tmp_path, capsys):
-    status = bench.main(["--rtl", *with_top("kimpad_logic_undriven.sv"),
-                         "--netlist", *with_top("kimpad_logic_unreset.sv"),
+    status = bench.main(["--rtl", *with_top("undriven", tmp_path),
+                         "--netlist", *with_top("unreset", tmp_path),
                          "--work", str(tmp_path)])
     values = figures(capsys.readouterr().out)
     assert status == 0
@@ -140,12 +145,12 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 def test_compile_error_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="compile failed"):
-        bench.run_design("rtl", with_top("kimpad_logic_bad_port.sv"), tmp_path)
+        bench.run_design("rtl", with_top("bad_port", tmp_path), tmp_path)
 
 
 def test_unfinished_conversion_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no conversion finished"):
-        bench.run_design("rtl", with_top("kimpad_logic_no_done.sv"), tmp_path, ["cco_late"])
+        bench.run_design("rtl", with_top("no_done", tmp_path), tmp_path, ["cco_late"])
 
 
 OUTPUT = """case cco_late
