@@ -42,7 +42,7 @@ The logic's outputs are listed below. A d_cosim pin list of kimpad_logic starts 
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit f9484cd (`signoff run signoff/kimpad.toml` and `signoff run signoff/core.toml` inside `make test`). Every converter row runs the drawn core's extracted netlist (capacitance only, fingers merged), with the bias and buffer as schematics and the logic in d_cosim for the conversions; the column Netlist says so row by row, and "model" marks a figure of the Python model. The figures marked "tuning" and "startup" without a row of their own are printed by those benches in the same run. The crossings, the mismatch sweep and the saturation margins are in doc/crossings.rst, the model's rounding sweep in doc/rounding_sweep.rst, both from the make targets named there.
+The figures below come from the clean-clone CI run of commit d33d706 (`signoff run signoff/kimpad.toml` and `signoff run signoff/core.toml` inside `make test`), which read every figure of the earlier run of f9484cd again and added the reset test and the flow's rows. Every converter row runs the drawn core's extracted netlist (capacitance only, fingers merged), with the bias and buffer as schematics and the logic in d_cosim for the conversions; the column Netlist says so row by row, and "model" marks a figure of the Python model. The figures marked "tuning" and "startup" without a row of their own are printed by those benches in the same run. The crossings, the mismatch sweep and the saturation margins are in doc/crossings.rst, the model's rounding sweep in doc/rounding_sweep.rst, both from the make targets named there.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -96,4 +96,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit f9484cd, empty HOME) took 3,448 s on 8 cores, with 12,752 CPU seconds in its child processes (user 12,618 s, system 134 s); the converter ended SIGNOFF OPEN with every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. The longest path is the model bench, whose four mismatch tuning runs and transistor conversion run one after another at each corner, and the model's planted fault runs that bench again at every corner. A tt conversion took 620 to 644 s of ngspice analysis time in that run, on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run (commit d33d706, empty HOME) took 3,648 s on 8 cores, with 12,626 CPU seconds in its child processes (user 12,476 s, system 150 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (604 CPU s on two threads) the largest part of the build. The longest path of the sign-off is the model bench, whose four mismatch tuning runs and transistor conversion run one after another at each corner, and the model's planted fault runs that bench again at every corner (the specification rows took 1,624 s and the faults 1,589 s). A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
