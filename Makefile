@@ -178,5 +178,23 @@ rounding-sweep:
 	$(PYTHON) -m model.rounding_sweep > build/rounding_sweep.rst
 	mv build/rounding_sweep.rst doc/rounding_sweep.rst
 
+# ---------------------------------------------------------------- datasheet
+# From the values of the last whole sign-off run (make signoff or make test).
+# RUN names that run in the results table's title.
+.PHONY: datasheet
+RUN ?= the last signoff run
+datasheet:
+	test -f build/signoff/kimpad/spec/values.csv
+	$(PYTHON) tools/datasheet_table.py $(CONFIG) build/signoff/kimpad/spec/values.csv "$(RUN)" \
+	  > build/datasheet_results.rst
+	mv build/datasheet_results.rst doc/datasheet_results.rst
+
+# The plots also run a static tuning sweep at each corner on the netlists of
+# that run (about 400 CPU s).
+.PHONY: datasheet-plots
+datasheet-plots:
+	test -f build/signoff/kimpad/spec/values.csv
+	$(PYTHON) tools/datasheet_plots.py build/signoff/kimpad/spec/values.csv --run "$(RUN)"
+
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ if [ -n "$missing" ]; then
 fi
 
 # ---------------------------------------------------------------- Python packages
-python3 -m pip install -q --disable-pip-version-check pytest==9.2.0 numpy==2.4.6
+python3 -m pip install -q --disable-pip-version-check pytest==9.2.0 numpy==2.4.6 matplotlib==3.11.2
 
 # ---------------------------------------------------------------- tools of the image
 for tool in ngspice verilator magic klayout signoff; do
