@@ -243,6 +243,95 @@ With CTS_BUF_DISTANCE at 100 um the clock root drove 16 buffers against the
 Liberty's fanout limit of 8. At 50 um the tree has no fanout, slew or
 capacitance violation.
 
+1.18 Synchronisers cut to seven flops
+-------------------------------------
+
+The thirteen-flop chains of note 1.15 put 190 flops on clk_cco. Each corner is
+now paired with its own tau and the highest CCO frequency it reaches, mean plus
+3 sigma over the 20 mismatch samples of doc/mismatch_table.rst, with
+t_stage = 1/f - 0.51 ns and the other terms of note 1.15.
+
+.. list-table:: MTBF of both index synchronisers at each corner's highest frequency
+   :header-rows: 1
+
+   * - Corner
+     - tau
+     - Highest frequency
+     - Six flops
+     - Seven flops
+   * - ss_cold
+     - 248 ps
+     - 499.2 MHz
+     - 0.62 years
+     - 255 years
+   * - tt
+     - 58 ps
+     - 708.9 MHz
+     - 1.9e20 years
+     - 1.1e27 years
+   * - ff_hot
+     - 31 ps
+     - 964.2 MHz
+     - 2.3e23 years
+     - 5.5e30 years
+
+Seven flops are the least that give ten years at every corner. The counter
+release chain keeps the index chain's depth. The reset-release synchroniser of
+each CCO path is two flops, because every flop it releases holds its reset value
+until the quarter index first moves, at least two reference periods after rst_n
+rises. The flops on clk_cco fell from 190 to 132. The logic bench printed the
+same 280 checks with no failure, and every phase, code and fnom word and its
+time were unchanged. In five cases the overrange flag now sets one reference
+tick earlier in mid-conversion, with the same value at done, because the
+snapshot reaches the decimator one tick sooner. The flow closed at 800 MHz with
++0.109 ns of setup and +0.086 ns of hold slack. The index now reaches the
+snapshot 9.5 CCO edges after a boundary against 15.5, so the lowest CCO
+frequency at which a window's code arrives by tick 10 scales from about 75 MHz
+to about 46 MHz. That figure is scaled, not run.
+
+1.19 Clock tree built from sg13g2_buf_16
+----------------------------------------
+
+The routed netlist held 143 sg13g2_buf_16 cells, every one of them in a clock
+tree (43 on clk_cco, 100 on clk_ref). With no buffer list, CTS builds every
+level from the largest buffer, whose 17 fF of input capacitance and internal
+energy made the clock tree about 2.5 times the flops' own power at the CCO rate
+(OpenSTA report_power at tt, relative only). Cutting 58 flops did not lower it,
+because CTS added ten more buffers. CTS_BUF_LIST is now sg13g2_buf_4, and the
+clock-tree power of clk_cco at 405 MHz fell from 4.19 to 1.40 mW by the same
+estimate, with no slew, capacitance or fanout violation. Setup and hold slack
+read +0.115 and +0.061 ns.
+
+1.20 Shared falling-edge inverter
+---------------------------------
+
+The flow clocks each falling-edge flop through an inverter of its own (66 on
+clk_cco after note 1.18). A dont_touch inverter stopped CTS, which must
+reconnect its input (ODB-0370). A sg13g2_buf_4 behind it made CTS take the
+inverted net as already buffered (CTS-0105), leaving 66 flops on one buffer. A
+sg13g2_buf_2 behind it passed, but the two trees then needed more buffers and
+dummy loads than the inverters they replaced, the estimate did not fall, and
+setup slack dropped to +0.019 ns. The per-flop inverters stay.
+
+1.21 Clock gate on the snapshot
+-------------------------------
+
+Two sg13g2_lgcp_1 gates on each path's snapshot and ready flops (one gate for
+all twelve broke the fanout limit of 8 on the falling path, where CTS builds no
+tree under the gate) closed timing with +0.128 and +0.080 ns and left the logic
+bench's records byte-identical, for about 0.9 pJ a CCO cycle less by the
+Liberty estimate. The reset test's routed netlist then finished with final
+words other than the RTL's in all three cases, most likely a race of the gated
+clock in Icarus's zero-delay cell models, which was not confirmed. The gates
+were left out until that run agrees.
+
+1.22 Fanout violation read as a pass
+------------------------------------
+
+flow/flow_report.py reads slack, clock and routing violations only. A trial of
+note 1.20 with one buffer driving 66 flops was reported as a pass, although
+both corner reports listed the fanout violation.
+
 2 gm-stage and CCO
 ==================
 
@@ -965,6 +1054,20 @@ for a sub-cell with an inner net, summed perimeters, a wave with a sixth
 harmonic, the tone during settling, edges past the window, fmax and fmin to
 0.1%, a small swing and a repeated time point. Each of the 14 mutations,
 applied one at a time to a copy outside the repository, now fails the tests.
+
+4.13 Phase-noise deck
+---------------------
+
+The first static tuning gain of benches/phase_noise.sp read 46.8 MHz/mV at tt
+against the tuning bench's 23.2, because the difference of the two points
+4 mV apart was divided by the 2 mV step. It now divides by twice the step and
+agrees with the tuning bench within 0.6% at the three corners. temper is not
+defined in .param or .csparam, so the temperature reaches the control section
+through a behavioural source read after op. Each tran opens a new plot, so the
+figures of the noise run and the first transient are kept in control-language
+variables. vbn is named differently in the schematic and the extraction, so the
+deck probes ictrl only. A probe of vbn on the extraction at tt put its share at
+0.1 to 0.4 dB of the estimate.
 
 5 Layout
 ========

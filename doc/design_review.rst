@@ -355,8 +355,10 @@ each.
    * - C14
      - The synchroniser's second flop drove logic.
      - rare wrong word
-     - Thirteen flops ahead of logic, the release and reset chains at the
-       same depth, 114 years at 800 MHz and tau = 248 ps (design note 1.15).
+     - Seven flops ahead of logic and the counter release at the same depth,
+       255 years for both paths at ss_cold's highest CCO frequency with
+       tau = 248 ps and more at tt and ff_hot; two flops for the reset
+       release (design notes 1.15 and 1.18).
      - logic bench (no word moved); logic_reset row on the RTL and the
        routed netlist.
    * - D3

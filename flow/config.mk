@@ -29,9 +29,13 @@ export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 
 # ---------------------------------------------------------------- clock tree and repair
-# The Liberty's fanout limit of 8 also binds the clock tree.
+# The Liberty's fanout limit of 8 also binds the clock tree. Left to itself,
+# CTS builds every level from sg13g2_buf_16, whose input and internal energy
+# then dominate the clock power at the CCO rate. A leaf drives at most eight
+# flops, which sg13g2_buf_4 carries within its slew and capacitance limits.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 50
+export CTS_BUF_LIST           = sg13g2_buf_4
 export HOLD_SLACK_MARGIN      = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(KIMPAD_FLOW)post_cts.tcl

@@ -78,7 +78,22 @@ def read_timing(path, corner):
                    section(found, "report_worst_slack -max", path), "worst setup slack", path)
     hold = single(rf"^worst slack min ({NUMBER})\s*$",
                   section(found, "report_worst_slack -min", path), "worst hold slack", path)
-    return {"period": period, "setup": setup, "hold": hold}
+    return {"period": period, "setup": setup, "hold": hold,
+            "violators": read_violators(section(found, "report_check_types -violators", path), path)}
+
+
+def read_violators(body, path):
+    """Pins over the Liberty's slew, capacitance or fanout limits."""
+    count = 0
+    for line in body.splitlines():
+        text = line.strip()
+        if not text or set(text) == {"-"} or text in ("max slew", "max capacitance", "max fanout"):
+            continue
+        if text.endswith("(VIOLATED)"):
+            count += 1
+        elif not text.startswith("Pin "):
+            raise ReportError(f"{path}: unexpected line among the violators: {text}")
+    return count
 
 
 # ==============================================================================
@@ -137,6 +152,7 @@ def figures(work):
         "clock_mhz":      1e3 / periods.pop(),
         "setup_slack_ns": min(t["setup"] for t in corners.values()),
         "hold_slack_ns":  min(t["hold"] for t in corners.values()),
+        "limit_violations": sum(t["violators"] for t in corners.values()),
         "drc_violations": read_drc(reports / "5_route_drc.rpt",
                                    work / "logs" / STAGE / "5_2_route.log"),
     }
@@ -155,6 +171,7 @@ def main(argv=None):
     print(f"clock_mhz = {values['clock_mhz']:.1f}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"limit_violations = {values['limit_violations']}")
     print(f"drc_violations = {values['drc_violations']}")
     return 0
 

@@ -13,9 +13,15 @@ module kimpad_capture #(
   output logic       ready
 );
 
-  // Flops ahead of the first logic on every crossing into clk_cco. Thirteen
-  // give ten years of MTBF at 800 MHz with tau = 248 ps (ss_cold).
-  localparam int STAGES = 13;
+  // Flops ahead of the first logic on the index and counter release. Seven
+  // give 255 years for both paths at ss_cold (tau = 248 ps), where the ring
+  // runs below 500 MHz, and more at tt and ff_hot.
+  localparam int STAGES = 7;
+
+  // Two flops are enough for the reset release. Every flop it releases holds
+  // its reset value until the quarter index first moves, at least two
+  // reference periods later.
+  localparam int RESET_STAGES = 2;
 
   localparam logic [2:0] LOW_ORIGIN = 3'd3;
 
@@ -31,7 +37,7 @@ module kimpad_capture #(
   // Resets
   // ==========================================================================
 
-  kimpad_reset_sync #(.STAGES(STAGES)) u_reset (
+  kimpad_reset_sync #(.STAGES(RESET_STAGES)) u_reset (
     .clk        (clk),
     .rst_n      (rst_n),
     .rst_sync_n (cco_rst_n)

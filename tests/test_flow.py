@@ -52,7 +52,7 @@ def test_known_run(tmp_path):
     code, values = printed(run_folder(tmp_path))
     assert code == 0
     assert values == {"clock_mhz": 800.0, "setup_slack_ns": 0.0312,
-                      "hold_slack_ns": 0.089, "drc_violations": 0}
+                      "hold_slack_ns": 0.089, "limit_violations": 0, "drc_violations": 0}
 
 
 def test_clock_from_period(tmp_path):
@@ -81,6 +81,34 @@ def test_worst_setup_fast_hold_slow(tmp_path):
 def test_route_violations_counted(tmp_path):
     work = run_folder(tmp_path, drc="route_drc_three.rpt", log="route_three.log")
     assert flow_report.figures(work)["drc_violations"] == 3
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_limit_violation_counted(tmp_path, corner):
+    text = open(os.path.join(CASES, "timing_slow_fanout.rpt")).read()
+    if corner == "fast":
+        fast = open(os.path.join(CASES, "timing_fast.rpt")).read()
+        violators = text[text.index("max fanout"):text.index("(VIOLATED)") + len("(VIOLATED)")]
+        text = fast.replace("report_check_types -violators\n" + "-" * 74 + "\n",
+                            "report_check_types -violators\n" + "-" * 74 + "\n" + violators + "\n")
+    (tmp_path / "case.rpt").write_text(text)
+    cases = {"slow": "timing_slow.rpt", "fast": "timing_fast.rpt", corner: str(tmp_path / "case.rpt")}
+    work = run_folder(tmp_path / "work", **cases)
+    code, values = printed(work)
+    assert code == 0
+    assert values["limit_violations"] == 1
+
+
+@pytest.mark.parametrize("change", ["unknown_line", "no_section"])
+def test_bad_violators(tmp_path, change):
+    text = open(os.path.join(CASES, "timing_slow_fanout.rpt")).read()
+    if change == "unknown_line":
+        text = text.replace("(VIOLATED)", "(MET?)")
+    else:
+        text = text.replace("report_check_types -violators", "report_check_types")
+    (tmp_path / "case.rpt").write_text(text)
+    code, values = printed(run_folder(tmp_path / "work", slow=str(tmp_path / "case.rpt")))
+    assert code != 0 and not values
 
 
 # ==============================================================================
