@@ -180,13 +180,14 @@ rounding-sweep:
 
 # ---------------------------------------------------------------- datasheet
 # From the values of the last whole sign-off run (make signoff or make test).
-# RUN names that run in the results table's title.
+# RUN names that run in the results table. MORE_RUNS adds later runs of a few
+# benches, as pairs of a values.csv and a quoted name, whose rows stand in front.
 .PHONY: datasheet
 RUN ?= the last signoff run
 datasheet:
 	test -f build/signoff/kimpad/spec/values.csv
 	$(PYTHON) tools/datasheet_table.py $(CONFIG) build/signoff/kimpad/spec/values.csv "$(RUN)" \
-	  > build/datasheet_results.rst
+	  $(MORE_RUNS) > build/datasheet_results.rst
 	mv build/datasheet_results.rst doc/datasheet_results.rst
 
 # The plots also run a static tuning sweep at each corner on the netlists of

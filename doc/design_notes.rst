@@ -1069,6 +1069,23 @@ variables. vbn is named differently in the schematic and the extraction, so the
 deck probes ictrl only. A probe of vbn on the extraction at tt put its share at
 0.1 to 0.4 dB of the estimate.
 
+4.14 Power bench on the routed cells
+------------------------------------
+
+The logic decks did not find an operating point in minutes, even with KLU,
+because of gmin stepping over thousands of cells. They now start with uic from
+the levels that an Icarus run of the routed netlist recorded, with .ic on every
+net and on each flop's storage nodes, and leave one cycle to settle before the
+measured one. A whole reference-domain deck of 3,522 cells took 600 CPU s a
+cycle type, so gates whose fan-in cone does not move in the window are left
+out and their Liberty leakage is added, which agreed with the whole deck to
+0.1% on one cycle. With a quarter clk_ref period (6.7 ns) as the step limit the
+window-end and sample decks stopped at their second clock edge with "Timestep
+too small", which neither rshunt, trapezoidal integration nor a larger gmin
+cured. A 1 ns limit runs every deck and moved the window-end energy by 0.05%
+against 50 ps. On the first logic the bench read 6.7 mW, 5.17 mW of it in the
+CCO domain (12.8 pJ a cycle), which led to notes 1.18 to 1.21.
+
 5 Layout
 ========
 

@@ -1,0 +1,13 @@
+* cells.spice  --  three kit subcircuit lines, bodies left out
+.subckt sg13g2_buf_16 X A VDD VSS
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
