@@ -100,4 +100,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run before the power and phase-noise benches (commit c515284, empty HOME) took 3,619 s on 8 cores, with 12,500 CPU seconds in its child processes (user 12,357 s, system 143 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (about 600 CPU s on two threads) the largest part of the build. The specification rows took 1,624 s and the planted faults 1,589 s. The longest path is the model bench, whose four mismatch tuning runs and transistor conversion run one after another at each corner, and the model's planted fault, which runs that bench again at every corner. The power bench adds 2,142 CPU s of ngspice in three parallel runs (14.4 minutes of wall time on its own, signoff sim on the working tree of aef43f6) and the phase-noise bench about 20 CPU s a corner. Running the model bench's mismatch samples in parallel, and planting the model fault at one corner, would shorten CI the most. A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run before the power and phase-noise benches (commit c515284, empty HOME) took 3,619 s on 8 cores, with 12,500 CPU seconds in its child processes (user 12,357 s, system 143 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (about 600 CPU s on two threads) the largest part of the build. The specification rows took 1,624 s and the planted faults 1,589 s. The longest path is the model bench, whose four mismatch tuning runs and transistor conversion run one after another at each corner, and the model's planted fault, which runs that bench again at every corner. The power bench adds 2,618 CPU s of ngspice in three parallel runs (17.4 minutes of wall time on its own, signoff sim on the working tree of aef43f6) and the phase-noise bench about 20 CPU s a corner. Running the model bench's mismatch samples in parallel, and planting the model fault at one corner, would shorten CI the most. A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
