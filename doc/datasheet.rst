@@ -82,12 +82,17 @@ The pins of the converter are listed below.
    * - rst_n
      - input
      - 1
-     - asynchronous reset, active low; tick 0 of the IF phase reference is
-       counted from its release
+     - asynchronous reset, active low. Tick 0 of the IF phase reference starts
+       on the second rising clk_ref edge after rst_n rises, so rst_n must be
+       released clear of a rising clk_ref edge (the conversion testbench
+       releases it on a falling edge).
    * - start
      - input
      - 1
-     - rising edge requests a conversion; a request during a conversion is held
+     - rising edge requests a conversion. start is sampled on rising clk_ref
+       edges, so it must stay high for more than one clk_ref period (26.7 ns)
+       and low as long before the next request. A request during a conversion
+       is held.
    * - phase
      - output
      - 17
@@ -128,14 +133,14 @@ vectors, as the README lists them.
 ===========
 
 The IF phase is the delay of the differential IF's positive peak after the
-reference edge that starts tick 0, counted from the release of rst_n. A start
-request is synchronised to clk_ref and taken at the next frame end. Window 0
-starts at tick 4 with the counters released from their reset values and code 4
-(45 deg). Each window lasts 32 ticks (854.7 ns). A code step is applied by
-stretching both halves of the window by half the step, so up and down time stay
-equal. After 16 windows and a drain of 20 ticks the decoder runs, and done rises
-16.65 us after the start request in the conversion testbench at tt (the clean-clone
-CI run of c515284, extracted core).
+reference edge that starts tick 0, the second rising clk_ref edge after rst_n
+rises. A start request is synchronised to clk_ref and taken at the next frame
+end. Window 0 starts at tick 4 with the counters released from their reset
+values and code 4 (45 deg). Each window lasts 32 ticks (854.7 ns). A code step
+is applied by stretching both halves of the window by half the step, so up and
+down time stay equal. After 16 windows and a drain of 20 ticks the decoder runs,
+and done rises 16.65 us after the start request in the conversion testbench at
+tt (the clean-clone CI run of c515284, extracted core).
 
 The CCO must run above about 46 MHz at every instant for a window's code to
 reach the sequencer in time (scaled from a run at the synchronisers' earlier

@@ -390,6 +390,12 @@ each.
        (design note 4.12).
      - tests/test_merge_fingers.py, test_values_table.py and
        test_tuning_post.py; each mutation applied to a copy fails them.
+   * - D16
+     - The datasheet named neither the clk_ref edge starting tick 0 nor
+       start's minimum width. Misreading either costs a tick or a conversion.
+     - wrong phase or no conversion
+     - Pins and Operation state both.
+     - The datasheet, read against the RTL.
 
 The findings that stay open are listed with the run that shows them.
 
