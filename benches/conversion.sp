@@ -85,6 +85,7 @@ abridge_out
 .csparam wanted_deg = {phase_deg}
 .csparam f_if_hz    = {f_if}
 .csparam seed       = {noise_seed}
+.csparam noise_nv   = {en_if*1e9}
 .csparam tran_step  = {t_step}
 .csparam tran_stop  = {t_stop}
 
@@ -105,6 +106,7 @@ if skipped > 0
 end
 
 save v(clk_cco) v(clk_ref) v(q1) v(q0) v(done) v(over) v(busy) v(miss)
++ v(ifp_noisy) v(ifp_source)
 + v(ph16) v(ph15) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8)
 + v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(fn10) v(fn9) v(fn8) v(fn7) v(fn6) v(fn5) v(fn4) v(fn3) v(fn2) v(fn1) v(fn0)
@@ -157,11 +159,14 @@ echo "overrange = $&over_level"
 echo "busy = $&busy_level"
 echo "miscount = $&miss_level"
 echo "done_us = $&done_us"
+echo "input_noise_nv_rthz = $&noise_nv"
 
-* ---------------------------------------------------------------- waves for the unrounded phase
+* ---------------------------------------------------------------- waves for the unrounded phase and the model
 set wr_singlescale
 set wr_vecnames
 wrdata conversion_wave.txt v(clk_cco) v(clk_ref) v(q1) v(q0)
+let input_noise = v(ifp_noisy) - v(ifp_source)
+wrdata conversion_noise.txt input_noise
 rusage time tranpoints
 .endc
 .end

@@ -1261,10 +1261,10 @@ the control-path delay of the tuning bench (design note 5.11), so the buffer's
 The model bench's transistor conversion first ended with "done never rose".
 The start request arrives at tick 0.5 of the frame, so the conversion begins
 one frame later, and done rose at 18.05 us against the deck's stop time of
-18 us at that time. The model bench runs its copy of the deck to 24 us, still
-stopped at done, and finds the frame from the quarter index and the CCO's
-starting phase from clk_cco. Its noise record runs from t = 0, so it lines up
-with the deck without the frame time.
+18 us at that time. The comparison now runs on the conversion bench's own
+run, which stops at done. model.gap finds the frame from the quarter index and
+the CCO's starting phase from clk_cco, and reads back the input noise that the
+deck applied, on the deck's own time axis.
 
 6.3 Reference case at 600 MHz
 -----------------------------

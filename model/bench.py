@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.py  --  model bench: block runs, resolution, transistor gap
+# bench.py  --  model bench: block runs and resolution
 # ------------------------------------------------------------------------------
 """python3 -m model.bench is the command of the model bench in signoff/kimpad.toml."""
 
@@ -18,7 +18,6 @@ from model.params import ParameterError, from_values, write_figures
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import conversion_post  # noqa: E402
 import tuning_post  # noqa: E402
 
 # ==============================================================================
@@ -31,11 +30,7 @@ MISMATCH_SEEDS = (1, 2, 3, 4)
 RESOLUTION_WINDOWS = 1024
 RESOLUTION_PHASES  = (28.125, 50.625, 73.125)
 RESOLUTION_SEEDS   = 32          # per phase: 96 conversions know the rms to 7%
-GAP_PHASE          = 73.125
-GAP_WINDOWS        = 16
-NOISE_SEED         = 1
 NOISE_STEP         = 1e-9
-RUN_LIMIT          = 24e-6       # s, the conversion deck stops at done
 EDGES              = 2
 
 # The counter counts the buffered clock, which lags the ring's tap by about
@@ -204,59 +199,6 @@ def pooled_rms(groups):
 
 
 # ==============================================================================
-# Transistor conversion
-# ==============================================================================
-
-def conversion_deck(header, netlist, folder, noise_path, phase):
-    text = deck_text("benches/conversion.sp", header, netlist)
-    replacements = ((r"(?m)^vnoise\s.*$", f".include {noise_path}"),
-                    (r"(?m)^\.param\s+phase_deg\s*=.*$", f".param phase_deg = {phase}"),
-                    (r"(?m)^\.param\s+t_stop\s*=.*$", f".param t_stop = {RUN_LIMIT}"))
-    for pattern, line in replacements:
-        text, count = re.subn(pattern, line, text)
-        if count != 1:
-            raise BenchError(f"benches/conversion.sp needs one line that matches {pattern}")
-    return text.replace("$ROOT", ROOT).replace("$SIGNOFF_DIR", folder)
-
-
-def conversion_gap(folder, header, netlist, parameters):
-    """The model against one transistor conversion with the same noise record."""
-    os.makedirs(folder, exist_ok=True)
-    noise_path = os.path.join(folder, "noise.sp")
-    noise = cco.NoiseRecord.white(parameters.vn_nv_rthz * 1e-9, NOISE_STEP, RUN_LIMIT, [NOISE_SEED])
-    noise.write_pwl(noise_path, "vnoise", "ifp_noisy", "ifp_source")
-    text = run_ngspice(conversion_deck(header, netlist, folder, noise_path, GAP_PHASE), folder)
-    word = printed(text, ["decoded_deg"])["decoded_deg"]
-
-    # The model's frame and CCO phase are taken from the run: the frame edge
-    # four ticks before B0, and the CCO phase there.
-    wave = os.path.join(folder, conversion_post.WAVE_FILE)
-    try:
-        time, clk_cco, clk_ref, q1, q0 = conversion_post.load(wave)
-        boundaries = conversion_post.quarter_boundaries(time, clk_ref, q1, q0)
-        frame = boundaries[0] - logic.FIRST_TICK * logic.T_REF
-        cycles = conversion_post.cco_cycles(time, clk_cco, np.concatenate([[frame], boundaries]))
-        transistor = conversion_post.decode(boundaries, cycles[1:])
-    except conversion_post.MeasurementError as error:
-        raise BenchError(f"conversion wave: {error}") from error
-    oscillator = parameters.cco(GAP_PHASE, frame, noise=noise, start_phase=cycles[0] % 1.0)
-    model = logic.convert(oscillator.phase_at, frame, windows=GAP_WINDOWS, edges=EDGES)
-
-    return {
-        "gap_deg": angle_gap(model.phase_deg, word),
-        "unrounded_gap_deg": angle_gap(model.unrounded_deg, transistor.phase_deg),
-        "model_deg": model.phase_deg,
-        "transistor_deg": word,
-        "model_unrounded_deg": model.unrounded_deg,
-        "transistor_unrounded_deg": transistor.phase_deg,
-    }
-
-
-def angle_gap(first, second):
-    return abs((first - second + 180) % 360 - 180)
-
-
-# ==============================================================================
 # Bench
 # ==============================================================================
 
@@ -297,7 +239,6 @@ def run(folder, header, netlist):
         "mismatch_fnom_max_mhz": max(each.fnom_mhz for each in sets[1:]),
         "mismatch_samples": len(sets) - 1,
     }
-    figures.update(conversion_gap(os.path.join(folder, "conversion"), header, netlist, parameters))
     return figures
 
 

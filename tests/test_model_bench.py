@@ -55,22 +55,6 @@ def test_deck_change_that_does_not_match_fails():
         bench.deck_text("benches/tuning.sp", "h", "n", [("tran 1p 1u", "tran 2p 2u")])
 
 
-def test_conversion_deck_takes_the_noise_record():
-    text = bench.conversion_deck("/h.spice", "/n.spice", "/run", "/run/noise.sp", 28.125)
-    lines = text.splitlines()
-    assert ".include /run/noise.sp" in lines
-    assert not any(line.startswith("vnoise") for line in lines)
-    assert ".param phase_deg = 28.125" in lines
-    assert f".param t_stop = {bench.RUN_LIMIT}" in lines
-    assert "$ROOT" not in text and "$SIGNOFF_DIR" not in text
-
-
-def test_angle_gap_wraps():
-    assert bench.angle_gap(359.9, 0.2) == pytest.approx(0.3)
-    assert bench.angle_gap(0.2, 359.9) == pytest.approx(0.3)
-    assert bench.angle_gap(73.0, 73.5) == pytest.approx(0.5)
-
-
 def test_printed_figures():
     text = "noise\nvn_nv_rthz = 18.86\nother = x\n"
     assert bench.printed(text, ["vn_nv_rthz"]) == {"vn_nv_rthz": 18.86}

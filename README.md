@@ -25,7 +25,7 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 | kimpad_buffer | analog/kimpad_buffer.spice | inverter taper to a rail-to-rail clock root |
 | kimpad_core | analog/kimpad_core.spice, layout/kimpad_core.tcl | gm-stage and CCO, drawn (60.6 by 61.0 um) |
 | kimpad_logic | logic/kimpad_logic.sv | one input vector and two output vectors of at most 32 bits for d_cosim |
-| model | model/logic.py, model/cco.py, model/bench.py | bit-true logic, CCO phase with noise, the model bench |
+| model | model/logic.py, model/cco.py, model/bench.py, model/gap.py | bit-true logic, CCO phase with noise, the model bench, the model beside each transistor conversion |
 
 The logic's outputs are listed below. A d_cosim pin list of kimpad_logic starts with pins_status, because Verilator lists the narrower port first.
 
@@ -89,6 +89,8 @@ The decoded phase is untrimmed. A 16-window conversion's word is one draw of the
 
 The model bench runs the tuning and gm_noise decks at its corner and takes the model's parameters from them, measured on the buffered clock that the counter counts. The spread of F_NOM and K_VCO from the core's mismatch reaches the model through four more tuning runs of the same bench, with the corner's model sections switched to their mismatch variants and fixed seeds 1 to 4; the resolution printed is the worst of the nominal run and the four samples. No table of mismatch figures is committed.
 
+The model's agreement with the transistors is measured on the conversion bench's own runs. After each conversion, `python3 -m model.gap` runs the tuning deck at the run's corner on the run's cells, takes the model's parameters from it, and converts with the model on the input noise that the deck applied, read back from the run (conversion_noise.txt). It prints gap_deg, the distance between the model's word and the transistor word, and unrounded_gap_deg beside it. The figures in the table above come from the run of d33d706, in which the model bench made the same comparison with a transistor conversion of its own.
+
 ## 3 Use
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines. It judges every bench at the corners of the specification; only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
@@ -100,4 +102,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run before the power and phase-noise benches (commit c515284, empty HOME) took 3,619 s on 8 cores, with 12,500 CPU seconds in its child processes (user 12,357 s, system 143 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (about 600 CPU s on two threads) the largest part of the build. The specification rows took 1,624 s and the planted faults 1,589 s. The longest path is the model bench, whose four mismatch tuning runs and transistor conversion run one after another at each corner, and the model's planted fault, which runs that bench again at every corner. The power bench adds 2,618 CPU s of ngspice in three parallel runs (17.4 minutes of wall time on its own, signoff sim on the working tree of aef43f6) and the phase-noise bench about 20 CPU s a corner. Running the model bench's mismatch samples in parallel, and planting the model fault at one corner, would shorten CI the most. A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run before the power and phase-noise benches (commit c515284, empty HOME) took 3,619 s on 8 cores, with 12,500 CPU seconds in its child processes (user 12,357 s, system 143 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (about 600 CPU s on two threads) the largest part of the build. The specification rows took 1,624 s and the planted faults 1,589 s. The longest path of that run was the model bench, whose four mismatch tuning runs and transistor conversion ran one after another at each corner, and the model's planted fault, which runs that bench again at every corner. The model bench now runs no transistor conversion, and the conversion bench runs one tuning deck after each conversion. The power bench adds 2,618 CPU s of ngspice in three parallel runs (17.4 minutes of wall time on its own, signoff sim on the working tree of aef43f6) and the phase-noise bench about 20 CPU s a corner. Running the model bench's mismatch samples in parallel, and planting the model fault at one corner, would shorten CI the most. A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
