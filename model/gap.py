@@ -43,13 +43,17 @@ class GapError(Exception):
 # What the conversion run left
 # ==============================================================================
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise GapError(f"cannot read {path}: {error}") from error
+
+
 def corner_header(run_deck):
     """The corner's model, option, temperature and parameter lines of a run's deck."""
-    try:
-        with open(run_deck) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise GapError(f"cannot read {run_deck}: {error}") from error
+    lines = read_text(run_deck).splitlines()
     stripped = [line.strip().lower() for line in lines]
     if f".include {CELLS}" not in stripped:
         raise GapError(f"{run_deck} has no '.include {CELLS}' line")
@@ -78,11 +82,7 @@ def noise_record(path, grid=NOISE_GRID):
 
 
 def deck_figures(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise GapError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     try:
         return bench.printed(text, DECK_FIGURES)
     except bench.BenchError as error:
