@@ -85,7 +85,6 @@ abridge_out
 .csparam wanted_deg = {phase_deg}
 .csparam f_if_hz    = {f_if}
 .csparam seed       = {noise_seed}
-.csparam noise_nv   = {en_if*1e9}
 .csparam tran_step  = {t_step}
 .csparam tran_stop  = {t_stop}
 
@@ -159,7 +158,6 @@ echo "overrange = $&over_level"
 echo "busy = $&busy_level"
 echo "miscount = $&miss_level"
 echo "done_us = $&done_us"
-echo "input_noise_nv_rthz = $&noise_nv"
 
 * ---------------------------------------------------------------- waves for the unrounded phase and the model
 set wr_singlescale

@@ -270,9 +270,11 @@ The CCO domain sets the total. Both CCO edges are counted, each by a redundant
 counter timed at 800 MHz behind seven-flop synchronisers, so 132 flops and
 their clock tree run at the CCO rate. Cutting the synchronisers from thirteen
 flops and building the clock trees from sg13g2_buf_4 took it from 12.8 to
-6.6 pJ a cycle (design notes 1.18 to 1.21). The flops alone take about 1.07 mW
-at 20 fJ a clock, so the total cannot reach 2.0 mW while both edges are counted
-this way.
+6.6 pJ a cycle (design notes 1.18 to 1.21). About half of those flops need not
+see every edge, because the counter's upper bits step at most once in three
+edges and the snapshot and ready change only at a boundary. Clock gates on
+them and on the reference domain's datapath groups are the next attempt at the
+limit (design review E1 and E2).
 
 7 Layout
 ========
@@ -295,23 +297,23 @@ slow and fast libraries with a 5% derate.
 ============
 
 Every row that is not met, and every project item still open, stands in
-signoff/pending with its best figure, and CI prints that list. Two
-specification rows and the power row are out of reach with this core and
-logic, after the attempts that the design notes record.
+signoff/pending with its best figure and its next attempt, and CI prints that
+list. The specification's power row and two of the project's own rows are not
+met after the attempts that the design notes record.
 
-.. list-table:: Specification rows not met
+.. list-table:: Rows not met
    :header-rows: 1
 
    * - Row
      - Best figure
      - Limit
-     - Why it is out of reach
+     - Why it is not met
    * - Total power at tt
      - 3.82 mW, signoff sim on the working tree of aef43f6
      - at most 2.0 mW
-     - The CCO domain takes 2.66 mW. Its 132 flops alone take about 1.07 mW at
-       the CCO rate, so analog, reference domain and those flops already
-       exceed 2.2 mW (design notes 1.18 to 1.21).
+     - The CCO domain takes 2.66 mW, and every one of its 132 flops is
+       clocked at the CCO rate (design notes 1.18 to 1.21). Clock gates are
+       the next attempt (design review E1 and E2).
    * - Tuning gain at ss, 85 C, 1.08 V (crossing)
      - 14.00 MHz/mV, extracted, make crossings at 02ca463
      - at least 16 MHz/mV

@@ -129,7 +129,7 @@ a d_cosim output list begins with the status pins, and the smoke deck's test
 checks the quarter pins' boundaries and the F_NOM word through both vectors.
 
 1.13 Enum assignment refused by Icarus
--------------------------------------
+--------------------------------------
 
 Icarus 13 refused the decoder's state update from a conditional expression
 with "This assignment requires an explicit cast", since an enum variable takes
@@ -138,7 +138,7 @@ The line now casts to state_t. An if and else would have sent an unknown x to
 NORMALIZE silently, while the cast keeps it visible to the reset test.
 
 1.14 Counter timing at 800 MHz
------------------------------
+------------------------------
 
 The split counter missed 800 MHz on the slow library (OpenSTA WNS -1.07 ns on a
 plain Yosys netlist, -0.51 ns after the flow's floorplan repair), because the
@@ -321,9 +321,10 @@ all twelve broke the fanout limit of 8 on the falling path, where CTS builds no
 tree under the gate) closed timing with +0.128 and +0.080 ns and left the logic
 bench's records byte-identical, for about 0.9 pJ a CCO cycle less by the
 Liberty estimate. The reset test's routed netlist then finished with final
-words other than the RTL's in all three cases, most likely a race of the gated
-clock in Icarus's zero-delay cell models, which was not confirmed. The gates
-were left out until that run agrees.
+words other than the RTL's in all three cases. The gates were left out. Two
+gates added by hand to a routed netlist, with the enable on load, agree with
+the RTL in all three cases (design review E5), so the defect was in this
+attempt's own RTL or netlist, not in the simulator's cell models.
 
 1.22 Fanout violation read as a pass
 ------------------------------------
@@ -1023,7 +1024,7 @@ and the conversion at tt in the clean-clone CI run of f9484cd read F_NOM as
 403.65 MHz against the tuning bench's 404.9 MHz (extracted core).
 
 4.11 Bias loop of the wrong sign
--------------------------------
+--------------------------------
 
 With the loop gain negated in a copy, the bias_loop deck read a phase margin
 of 255 deg, which the locked row accepts. The margin was 180 deg plus the
@@ -1220,7 +1221,7 @@ mean, 0.6552 ns or 0.276 deg of the IF, is the decoder's constant correction,
 bench's step limit to 20 ps moved the delay at tt by 3 ps.
 
 5.12 Schematic runs without wire loads
--------------------------------------
+--------------------------------------
 
 The converter's configuration named the LVS views, with every wire load
 deleted, as the core's schematic, so signoff sim --schematic read F_NOM 804 MHz
@@ -1301,3 +1302,27 @@ deg, so the ends of the range stand in signoff/pending.
 A test of the noise density did not catch a doubled variance, because
 pytest.approx kept an absolute tolerance of 1e-12, which swallows values near
 1e-23. The test compares a ratio.
+
+6.7 Model against the conversion bench's own run
+-------------------------------------------------
+
+model.gap runs the model on the noise record that the conversion deck wrote.
+Its first known-answer test, a wave made from the model itself, read a CCO
+phase 0.50 cycle off, because the test's clk_cco began on a falling edge and
+the decode counts rising ones. The test now starts the clock on the edge the
+model gives. A 0.0024-cycle offset stays, constant over the conversion: the
+starting phase is read linear between clk_cco edges, which the input noise
+bends. The test bounds the offset and its spread separately.
+
+The record was first resampled on a 10 ps grid. On the tt run of the
+clean-clone CI of a76889b that moved its integral by up to 1.4e-13 V s
+(0.003 CCO cycles) at 10, 20 and 40 ps alike, because ngspice's 1 ps steps
+after each noise step fall between grid points. The model now reads the
+record at the run's own time points (model.cco.SampledNoise), exactly as the
+simulator integrated it.
+
+The gap's figures moved with the record: 0.115, 0.390 and 0.091 deg at tt,
+ss_cold and ff_hot in that CI run, against 0.022, 0.387 and 0.184 deg in the
+clean-clone CI run of d33d706, when the model bench drew its own record. The
+unrounded gaps read 0.0004, 0.014 and 0.0006 deg (0.006, 0.017 and 0.006 deg
+then), so the difference is the counter's rounding drawn again.

@@ -36,7 +36,8 @@ signoff/pending.
      - Range 0.75 to 78.0 deg; sticky overrange flag on a wrap at a window
        start.
      - Logic self-check, 1024-window case beyond the range must raise
-       overrange. Model cases at 0.75 and 78.0 deg pending with the model.
+       overrange; tests/test_model.py, 1024-window cases at 0.75 and 78.0 deg
+       at three corners.
    * - R3
      - A strong-inversion bias spreads F_NOM 2.7 to 1 over temperature, past
        800 MHz hot and near stall cold.
@@ -44,7 +45,7 @@ signoff/pending.
      - Bias core in weak inversion; F_NOM ± 5 mV·K_VCO kept within 100 to
        800 MHz.
      - Project rows cco_fmax and cco_fmin from the tuning bench at every
-       corner. Crossings outside CI pending.
+       corner; make crossings (doc/crossings.rst).
    * - R4
      - The bias outputs for the CCO and buffer had no port to go to.
      - minor
@@ -58,23 +59,23 @@ signoff/pending.
      - blocks setup slack
      - Fast 3-bit stage, registered carry from the early direction of the
        second synchroniser flop.
-     - Logic self-check, equivalence with a plain up/down counter. Flow slack
-       pending with the flow.
+     - Logic self-check, equivalence with a plain up/down counter; rows
+       counter_clock, setup_slack and hold_slack from the flow.
    * - R6
      - Power with all logic as standard cells needs about 7,000 devices and
        hours of CPU.
      - blocks CI time
      - Split power bench of two one-window runs.
-     - Power row, pending until the bench is built. A trial synthesis of the
-       converter logic (Yosys synth and abc on the typical sg13g2 library)
-       gave 2634 cells, about three times the plan's estimate.
+     - Power row from the power bench (3.82 mW, open in signoff/pending),
+       whose parallel parts took 2,618 CPU s (power-bench-cpu in
+       signoff/pending).
    * - R7
      - A noiseless transient rounds coherently, up to 1.7 deg for unlucky
        F_NOM.
      - fails phase rows
      - Seeded input noise from the gm_noise result at the IF input of the
        conversion bench.
-     - Conversion rows. The model sweep of F_NOM is pending with the model.
+     - Conversion rows; make rounding-sweep (doc/rounding_sweep.rst).
    * - R8
      - K varying ±40% takes K_VCO to 18 or 42 MHz/mV.
      - degrades margin
@@ -84,13 +85,14 @@ signoff/pending.
      - The model missed the analog delay and the distortion at 5 mV.
      - degrades model agreement
      - Tuning bench measures K_VCO, delay and HD3 with a 5 mV tone.
-     - Tuning bench figures; model_agreement pending with the model.
+     - Tuning bench figures; row model_agreement, which the conversion bench
+       measures on its own noise record (model.gap).
    * - R10
      - Logic power was under-budgeted at 0.5 mW.
      - degrades power margin
      - Logic budget 0.85 mW; only the synchroniser and counter run at the CCO
        rate.
-     - Power row, pending with its bench.
+     - Power row from the power bench, open in signoff/pending (3.82 mW).
    * - R11
      - HD3 of -40 dB adds 0.145 deg through the residue.
      - minor
@@ -343,7 +345,7 @@ each.
        total at 2,658 cells with 420 flops (Yosys and abc on the typical
        library, design note 1.10). Power on transistors is measured with the
        power bench.
-     - power row, pending with its bench.
+     - Power row from the power bench, open in signoff/pending (3.82 mW).
    * - C13
      - The counter missed 800 MHz on the slow library (WNS -1.07 ns).
      - blocks setup slack
@@ -424,3 +426,108 @@ The findings that stay open are listed with the run that shows them.
      - A centre-frequency trim from the F_NOM readout, with the next core.
      - Project row cco_fmin_mismatch (open) in CI; make mismatch;
        fnom-mismatch in signoff/pending.
+
+5 Review of the first whole build
+=================================
+
+The model, the logic with its bench, reset test and flow, the power bench, the
+phase-noise estimate and the datasheet were reviewed with short runs of each
+and a clean-clone CI run. Two findings are mended, as below.
+
+.. list-table:: Findings mended
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E9
+     - Eight covers of the review of the plan still read "pending" after
+       their benches had landed.
+     - stale document
+     - Covers updated to the rows and runs that hold them.
+     - Sections 1 and 4 of this review.
+   * - E12
+     - The model bench repeated the conversion bench's transistor run at
+       73.125 deg at every corner, 55% of its CPU.
+     - CI time
+     - The conversion bench measures model_agreement on its own run.
+       model.gap runs the tuning deck at the run's corner on the run's cells
+       and the model on the noise record that the deck wrote.
+     - Row model_agreement (0.115, 0.390 and 0.091 deg in the clean-clone CI
+       of a76889b); tests/test_model_gap.py.
+
+The other twelve stay open, each with the item of signoff/pending that holds
+it and names its next attempt.
+
+.. list-table:: Findings left open
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1, E2
+     - About 35 flops a path need not see every CCO edge, and the reference
+       domain's floor is its clock tree, so power is not out of reach.
+     - fails power
+     - Clock gates on the counter's upper bits, snapshot and ready, one
+       shared synchroniser, and gated datapath groups in the reference
+       domain.
+     - Row power, open with that attempt in signoff/pending.
+   * - E3
+     - The synchroniser depth rests on a tau read where the curve still
+       bends; the MTBF may be 9 to 52 years, not 255.
+     - rare wrong word
+     - A metastability bench with tau from the asymptotic slope.
+     - metastability-bench in signoff/pending.
+   * - E4
+     - The power bench loads the buffer with 90 fF where the routed root
+       has one pin and 11.2 fF, and takes 2,779 CPU s.
+     - CI time, 0.04 mW high
+     - The routed root's load, fewer measured cycles, near-plain cycle types
+       priced as plain.
+     - power-bench-cpu in signoff/pending.
+   * - E5
+     - The clock-gate attempt was blamed on a simulator race that hand-gated
+       netlists do not show.
+     - wrong conclusion
+     - A clock-gate module mapped to lgcp_1, clock-gating checks, and
+       final_words_differ as a row.
+     - snapshot-clock-gate in signoff/pending; design note 1.21 corrected.
+   * - E6
+     - The resolution row is met at 1024 windows, but the delivered logic
+       has 16.
+     - row not met by the delivered build
+     - The window count as a run-time input.
+     - resolution-window-count in signoff/pending.
+   * - E7
+     - Figures of different runs and logic share the README's and
+       datasheet's tables.
+     - unsupported figures
+     - Tables regenerated from one landed commit's CI.
+     - figures-one-run in signoff/pending.
+   * - E8
+     - The model's sine law and the counter's wrap have no known-answer
+       test.
+     - weak test
+     - Known-answer cases for both.
+     - model-known-answers in signoff/pending.
+   * - E10
+     - The phase-noise row is the control path's noise, and the ring's own
+       term is an order-of-magnitude estimate.
+     - mislabelled figure
+     - Label the row; the ring's term from .noise of its devices.
+     - phase-noise-label in signoff/pending.
+   * - E11, E13, E14
+     - The model fault reruns the model bench at three corners, the model
+       bench runs its tunings one after another, and every tuning run
+       settles for two IF periods.
+     - CI time
+     - A project row at ss_cold for the fault, parallel tunings, one
+       period of settling, pytest beside the flow.
+     - ci-time in signoff/pending.

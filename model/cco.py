@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 """Cco(...).phase_at(times) is the CCO phase in cycles for model.logic.convert, and
 Cco.edges(start, stop) the clk_cco edge times of one CCO. NoiseRecord holds seeded
-white input noise as a PWL record that the model and a transistor deck both read."""
+white input noise as a PWL record that the model and a transistor deck both read,
+and SampledNoise the noise that a transistor run wrote."""
 
 import math
 
@@ -79,6 +80,24 @@ class NoiseRecord:
             for first in range(0, len(pairs), 4):
                 deck.write("+ " + " ".join(pairs[first:first + 4]) + "\n")
             deck.write(f"+ ) td={shift}\n")
+
+
+class SampledNoise:
+    """One noise record at arbitrary, rising times, linear between them and zero
+    outside, as a simulator's written waveform."""
+
+    def __init__(self, times, values):
+        self.times = np.asarray(times, dtype=float)
+        self.values = np.asarray(values, dtype=float)
+        steps = 0.5 * (self.values[1:] + self.values[:-1]) * np.diff(self.times)
+        self.cumulative = np.concatenate([[0.0], np.cumsum(steps)])
+
+    def value(self, times):
+        return np.interp(times, self.times, self.values, left=0.0, right=0.0)
+
+    def integral(self, times):
+        """Integral of the noise from the record's start (V s)."""
+        return np.interp(times, self.times, self.cumulative)
 
 
 # ==============================================================================

@@ -28,11 +28,11 @@ NOISE_FILE  = "conversion_noise.txt"
 NOISE_NAMES = ("time", "input_noise")
 TUNING_DIR  = "model_tuning"
 
-# The deck's noise steps every nanosecond and its time step reaches 80 ps,
-# so a 10 ps grid keeps the record's integral to a few parts in 1e4.
-NOISE_GRID  = 10e-12
+# Blocks of the record whose integrals give its density, long against the
+# deck's 1 ns noise step
+DENSITY_BLOCK = 100e-9
 
-DECK_FIGURES = ("input_deg", "decoded_deg", "input_noise_nv_rthz")
+DECK_FIGURES = ("input_deg", "decoded_deg")
 
 
 class GapError(Exception):
@@ -63,8 +63,8 @@ def corner_header(run_deck):
     return "\n".join(header) + "\n"
 
 
-def noise_record(path, grid=NOISE_GRID):
-    """The input noise that the deck applied, on a uniform grid from its first point."""
+def noise_record(path):
+    """The input noise that the deck applied, at the run's own time points."""
     try:
         with open(path) as handle:
             names = tuple(handle.readline().split())
@@ -76,9 +76,20 @@ def noise_record(path, grid=NOISE_GRID):
     time, value = data[:, 0], data[:, 1]
     if len(time) < 100 or not np.all(np.isfinite(data)) or np.any(np.diff(time) < 0):
         raise GapError(f"{path} holds no usable noise record")
-    points = int(np.floor((time[-1] - time[0]) / grid)) + 1
-    uniform = time[0] + grid * np.arange(points)
-    return cco.NoiseRecord(np.interp(uniform, time, value), grid, start=time[0])
+    return cco.SampledNoise(time, value)
+
+
+def density_nv_rthz(noise, block=DENSITY_BLOCK):
+    """One-sided density of the record where it runs, from the spread of its
+    integral over blocks: the variance of a block's integral is S^2 T / 2."""
+    running = np.nonzero(noise.values)[0]
+    if len(running) < 2:
+        raise GapError("the noise record is zero throughout")
+    edges = np.arange(noise.times[running[0]], noise.times[running[-1]], block)
+    if len(edges) < 11:
+        raise GapError("the noise record is shorter than ten blocks")
+    integrals = np.diff(noise.integral(edges))
+    return 1e9 * np.sqrt(2 * np.mean(integrals ** 2) / block)
 
 
 def deck_figures(path):
@@ -122,6 +133,7 @@ def model_conversion(parameters, wave, noise, phase_deg):
 def run(folder):
     deck = deck_figures(os.path.join(folder, RUN_LOG))
     noise = noise_record(os.path.join(folder, NOISE_FILE))
+    density = density_nv_rthz(noise)
     try:
         wave = conversion_post.load(os.path.join(folder, conversion_post.WAVE_FILE))
     except conversion_post.MeasurementError as error:
@@ -135,7 +147,7 @@ def run(folder):
         handle.write(corner_header(os.path.join(folder, RUN_DECK)))
     try:
         figures = bench.tuning(tuning_folder, header, os.path.join(folder, CELLS))
-        parameters = bench.parameters_of(figures, deck["input_noise_nv_rthz"])
+        parameters = bench.parameters_of(figures, density)
     except bench.BenchError as error:
         raise GapError(str(error)) from error
 
@@ -145,6 +157,7 @@ def run(folder):
         "unrounded_gap_deg": angle_gap(model.unrounded_deg, transistor.phase_deg),
         "model_deg": model.phase_deg,
         "model_unrounded_deg": model.unrounded_deg,
+        "record_noise_nv_rthz": density,
         "model_fnom_mhz": parameters.fnom_mhz,
         "model_kvco_mhz_per_mv": parameters.kvco_mhz_per_mv,
         "model_delay_ns": parameters.delay_ns,

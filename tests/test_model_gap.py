@@ -52,10 +52,9 @@ def test_corner_header_that_cannot_serve_fails(case):
 def test_deck_figures(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("Note: no compatibility mode\ninput_deg = 73.125\ndecoded_deg = 73.0854\n"
-                    "phase_error_deg = 0.0396\ninput_noise_nv_rthz = 20\n")
-    assert gap.deck_figures(str(path)) == {"input_deg": 73.125, "decoded_deg": 73.0854,
-                                           "input_noise_nv_rthz": 20.0}
-    path.write_text("input_deg = 73.125\ndecoded_deg = 73.0854\n")
+                    "phase_error_deg = 0.0396\n")
+    assert gap.deck_figures(str(path)) == {"input_deg": 73.125, "decoded_deg": 73.0854}
+    path.write_text("input_deg = 73.125\nphase_error_deg = 0.0396\n")
     with pytest.raises(gap.GapError):
         gap.deck_figures(str(path))
 
@@ -97,10 +96,33 @@ def test_noise_record_keeps_the_integral(tmp_path):
     time, value, exact = held_noise()
     record = gap.noise_record(write_noise(tmp_path, time, value))
     at = np.linspace(0.2e-6, 3.4e-6, 57)
+    # the run's points, linear between them, exactly
+    trapezoid = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    np.testing.assert_allclose(record.integral(at), np.interp(at, time, trapezoid),
+                               rtol=1e-7, atol=1e-20)
     # the 10 ps ramp after each step is the deck's own, 5 ps of the level each
     ramp = 0.5 * 10e-12 * DENSITY / math.sqrt(2 * NOISE_STEP) * math.sqrt(at.max() / NOISE_STEP)
     assert np.max(np.abs(record.integral(at) - exact(at))) < 4 * ramp
     assert np.max(np.abs(exact(at))) > 20 * ramp
+    assert record.value(np.array([0.5e-6 + 0.5e-9])) == pytest.approx(value[time > 0.5e-6][1])
+
+
+@pytest.mark.parametrize("density", [10e-9, 20e-9, 40e-9])
+def test_density_of_a_record(tmp_path, density):
+    # 20 us of held samples give 200 blocks, so the estimate is known to about 5%
+    rng = np.random.default_rng(7)
+    levels = rng.normal(0.0, density / math.sqrt(2 * NOISE_STEP), 20000)
+    steps = 1e-6 + NOISE_STEP * np.arange(len(levels))
+    time = np.concatenate([[0.0], np.ravel(np.column_stack([steps, steps + NOISE_STEP - 1e-12]))])
+    value = np.concatenate([[0.0], np.repeat(levels, 2)])
+    record = gap.noise_record(write_noise(tmp_path, time, value))
+    assert gap.density_nv_rthz(record) == pytest.approx(density * 1e9, rel=0.15)
+
+
+def test_density_of_an_empty_record_fails():
+    time = np.linspace(0.0, 20e-6, 1000)
+    with pytest.raises(gap.GapError):
+        gap.density_nv_rthz(cco.SampledNoise(time, np.zeros_like(time)))
 
 
 @pytest.mark.parametrize("garble", ["header", "text", "nan", "short", "absent"])
@@ -202,10 +224,11 @@ def test_model_against_its_own_wave(tmp_path, phase_deg):
     assert np.array_equal(model.codes, truth.codes)
     assert model.phase_word == truth.phase_word
     # The start phase is read linear between clk_cco edges, which the noise
-    # bends, so it carries a small constant offset. The record adds nothing.
+    # bends, so it carries a small constant offset. The record's times, written
+    # to ten digits here, move its integral by about 1e-15 V s.
     offset = model.phi - truth.phi
     assert np.max(np.abs(offset)) < 0.01
-    assert np.ptp(offset) < 1e-5
+    assert np.ptp(offset) < 1e-4
     assert gap.angle_gap(model.unrounded_deg, transistor.phase_deg) < 0.02
 
 
@@ -214,7 +237,7 @@ def test_record_missing_or_misplaced_moves_the_model(tmp_path, shift):
     truth_noise, record = sampled_noise(tmp_path)
     truth, wave = model_wave(73.125, truth_noise)
     if shift is not None:
-        record = cco.NoiseRecord(record.values, record.step, start=record.start + shift)
+        record = cco.SampledNoise(record.times + shift, record.values)
     model, _ = gap.model_conversion(PARAMETERS, wave, None if shift is None else record, 73.125)
     assert np.ptp(model.phi - truth.phi) > 1e-3
 

@@ -83,7 +83,7 @@ The figures below come from the clean-clone CI run of commit d33d706 (`signoff r
 | Violations after detailed routing | routed netlist | 0 | 0 | | | flow |
 | Total power, logic included | core extracted, routed cells | at most 2.0 mW (tt) | 3.82 mW: analog 0.51, CCO-domain logic 2.66, reference-domain logic 0.65 | | | power (signoff sim at aef43f6), open |
 
-The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decoded within 0.24 to 0.51 deg with the logic as it was before both CCO edges were counted (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. Power is measured on transistors and is out of reach with this logic (datasheet, Section 6). `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. It measures 60.6 by 61.0 um, and its extracted wiring puts 29.0 fF on ictrl and 8.2 fF on vbn. At the six crossings every row holds except the tuning gain at ss, 85 C, 1.08 V (14.0 MHz/mV), and one conversion at each crossing decoded within 0.24 to 0.51 deg with the logic as it was before both CCO edges were counted (doc/crossings.rst). Over 20 mismatch samples the three-sigma tuning range reaches 57 MHz at ss_cold and 964 MHz at ff_hot, against 100 to 800 MHz. `signoff/pending` lists every row and part that is open with its best figure. Power is measured on transistors and is not met with this logic, and clock gates are its next attempt (datasheet, Section 6). `signoff run signoff/kimpad.toml` therefore ends in SIGNOFF OPEN, while `signoff run signoff/core.toml` ends in SIGNOFF PASS.
 
 The decoded phase is untrimmed. A 16-window conversion's word is one draw of the counter's rounding, which any change of about 0.2% in the mean CCO frequency draws again, so simulator settings are judged on the unrounded phase that the conversion bench prints beside the word (design notes 4.4 and 4.8). The decoder subtracts the mean control-path delay of the tuning bench on the merged extraction at tt, ss_cold and ff_hot (0.655 ns, design note 5.11) as a constant; Magic's finger-by-finger extraction reads 0.117 ns more at tt because the kit's model scales the fringe capacitance by the finger count.
 
@@ -102,4 +102,4 @@ bash tools/setup.sh && make conversion PHASE=73.125
 make test
 ```
 
-`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The last whole clean-clone CI run before the power and phase-noise benches (commit c515284, empty HOME) took 3,619 s on 8 cores, with 12,500 CPU seconds in its child processes (user 12,357 s, system 143 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (about 600 CPU s on two threads) the largest part of the build. The specification rows took 1,624 s and the planted faults 1,589 s. The longest path of that run was the model bench, whose four mismatch tuning runs and transistor conversion ran one after another at each corner, and the model's planted fault, which runs that bench again at every corner. The model bench now runs no transistor conversion, and the conversion bench runs one tuning deck after each conversion. The power bench adds 2,618 CPU s of ngspice in three parallel runs (17.4 minutes of wall time on its own, signoff sim on the working tree of aef43f6) and the phase-noise bench about 20 CPU s a corner. Running the model bench's mismatch samples in parallel, and planting the model fault at one corner, would shorten CI the most. A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
+`make test` is also what CI runs (`.ci/run`), which prints its wall time, the core count and the CPU time of the run at its end. The clean-clone CI run of commit a76889b (empty HOME) took 3,612 s on 8 cores, with 18,109 CPU seconds in its child processes (user 17,877 s, system 233 s). pytest passed 289 tests. The converter ended SIGNOFF OPEN with 30 of 33 specification items met in 2,025 s, every failing item on the pending list, and the planted faults caught in 907 s. The drawn core ended SIGNOFF PASS. This is still over the 30-minute aim (ci-time in signoff/pending). The last whole clean-clone CI run before the power and phase-noise benches (commit c515284, empty HOME) took 3,619 s on 8 cores, with 12,500 CPU seconds in its child processes (user 12,357 s, system 143 s); the converter ended SIGNOFF OPEN with 29 of 32 specification items met, every failing item on the pending list and every planted fault caught, and the drawn core SIGNOFF PASS. This is over the 30-minute aim. Set-up, build and pytest took about 435 s of it, the OpenROAD flow (about 600 CPU s on two threads) the largest part of the build. The specification rows took 1,624 s and the planted faults 1,589 s. The longest path of that run was the model bench, whose four mismatch tuning runs and transistor conversion ran one after another at each corner, and the model's planted fault, which runs that bench again at every corner. The model bench now runs no transistor conversion, and the conversion bench runs one tuning deck after each conversion. The power bench adds 2,618 CPU s of ngspice in three parallel runs (17.4 minutes of wall time on its own, signoff sim on the working tree of aef43f6) and the phase-noise bench about 20 CPU s a corner. Running the model bench's mismatch samples in parallel, and planting the model fault at one corner, would shorten CI the most. A tt conversion took 620 to 644 s of ngspice analysis time in an earlier CI run on eight loaded cores, and 463 to 475 s on a host at a load of 3 to 5 (design note 4.8).
