@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 """Cco(...).phase_at(times) is the CCO phase in cycles for model.logic.convert, and
 Cco.edges(start, stop) the clk_cco edge times of one CCO. NoiseRecord holds seeded
-white input noise as a PWL record that the model and a transistor deck both read,
-and SampledNoise the noise that a transistor run wrote."""
+white input noise for the model's own conversions, and SampledNoise the input
+noise that a transistor run wrote."""
 
 import math
 
@@ -65,21 +65,6 @@ class NoiseRecord:
         high = self.values[rows, index + 1]
         part = self.cumulative[rows, index] + self.step * fraction * (low + 0.5 * (high - low) * fraction)
         return np.where(after, self.cumulative[rows, -1], np.where(inside, part, 0.0))
-
-    def write_pwl(self, path, name, plus, minus, row=0, delay=None):
-        """One row as a PWL voltage source to include in a deck.
-
-        Times are written from the record's start, which td places: delay
-        (a number or a deck expression such as {t_frame}), else the start.
-        """
-        times = self.step * np.arange(self.values.shape[1])
-        pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(times, self.values[row])]
-        shift = self.start if delay is None else delay
-        with open(path, "w") as deck:
-            deck.write(f"{name} {plus} {minus} pwl(\n")
-            for first in range(0, len(pairs), 4):
-                deck.write("+ " + " ".join(pairs[first:first + 4]) + "\n")
-            deck.write(f"+ ) td={shift}\n")
 
 
 class SampledNoise:

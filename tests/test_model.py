@@ -220,20 +220,6 @@ def test_noise_seeds_are_fixed_and_distinct():
     assert not np.array_equal(first.values[0], first.values[1])
 
 
-def test_noise_pwl_record(tmp_path):
-    record = cco.NoiseRecord.white(20e-9, 1e-9, 20e-9, [3], start=5e-6)
-    path = tmp_path / "noise.sp"
-    record.write_pwl(path, "vnoise", "ifp_noisy", "ifp_source")
-    text = path.read_text()
-    assert text.startswith("vnoise ifp_noisy ifp_source pwl(")
-    assert text.splitlines()[-1] == "+ ) td=5e-06"
-    numbers = [float(value) for line in text.splitlines()[1:-1] for value in line[1:].split()]
-    assert np.allclose(numbers[1::2], record.values[0], rtol=1e-6, atol=0)
-    assert np.allclose(numbers[0::2], np.arange(21) * 1e-9, rtol=1e-6, atol=0)
-    record.write_pwl(path, "vnoise", "ifp_noisy", "ifp_source", delay="{t_frame}")
-    assert path.read_text().splitlines()[-1] == "+ ) td={t_frame}"
-
-
 # ==============================================================================
 # Parameter files
 # ==============================================================================
