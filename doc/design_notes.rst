@@ -1321,8 +1321,9 @@ after each noise step fall between grid points. The model now reads the
 record at the run's own time points (model.cco.SampledNoise), exactly as the
 simulator integrated it.
 
-The gap's figures moved with the record: 0.115, 0.390 and 0.091 deg at tt,
-ss_cold and ff_hot in that CI run, against 0.022, 0.387 and 0.184 deg in the
-clean-clone CI run of d33d706, when the model bench drew its own record. The
-unrounded gaps read 0.0004, 0.014 and 0.0006 deg (0.006, 0.017 and 0.006 deg
-then), so the difference is the counter's rounding drawn again.
+The gap's figures, the model against the extracted core, moved with the
+record: 0.115, 0.390 and 0.091 deg at tt, ss_cold and ff_hot in that CI run,
+against 0.022, 0.387 and 0.184 deg in the clean-clone CI run of d33d706, when
+the model bench drew its own record. The unrounded gaps read 0.0004, 0.014 and
+0.0006 deg (0.006, 0.017 and 0.006 deg then), so the difference is the
+counter's rounding drawn again.

@@ -456,8 +456,9 @@ and a clean-clone CI run. Two findings are mended, as below.
      - The conversion bench measures model_agreement on its own run.
        model.gap runs the tuning deck at the run's corner on the run's cells
        and the model on the noise record that the deck wrote.
-     - Row model_agreement (0.115, 0.390 and 0.091 deg in the clean-clone CI
-       of a76889b); tests/test_model_gap.py.
+     - Row model_agreement, the model against the extracted core (0.115,
+       0.390 and 0.091 deg in the clean-clone CI of a76889b);
+       tests/test_model_gap.py.
 
 The other twelve stay open, each with the item of signoff/pending that holds
 it and names its next attempt.
